@@ -1,0 +1,45 @@
+natrail linear loop gain and output impedance
+.param iload=0 range_sel=0 trim_code=8 cext=20p
+.include board.sp
+
+* the linear stage alone, with the loop broken between the divider and the OTA
+xbias vin_die 0 iref active range pbias nbias icmp ready natrail_bias
+xota vin_die 0 vref fb_ota ota_out pbias natrail_ota
+xlshift vin_die 0 ota_out gn gp pbias nbias active natrail_lshift
+xcore vin_die 0 gn gp vout pbias nbias icmp cmp natrail_core
+xdivider vin_die 0 vout fb trim0 trim1 trim2 trim3 natrail_divider
+xcout vout 0 natrail_cout
+vactive active 0 {vdd}
+ven en_source 0 {vdd}
+ccmp_load cmp 0 20f
+
+* loop break closes at dc only
+lbreak fb fb_ota 1g
+cinject inject fb_ota 1
+vinject inject 0 dc 0 ac 1
+iload vout 0 dc {iload} ac 0
+* the switching side is left out, so the linear stage carries the whole load
+.ic v(xcore.stage)={vdd}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 40 1e4 1e9
+let loop_real = real(-v(fb)/v(fb_ota))
+let loop_imag = imag(-v(fb)/v(fb_ota))
+wrdata loop_heavy.txt loop_real loop_imag
+alter cexternal c=0
+ac dec 40 1e4 1e9
+let loop_real = real(-v(fb)/v(fb_ota))
+let loop_imag = imag(-v(fb)/v(fb_ota))
+wrdata loop_light.txt loop_real loop_imag
+alter vinject ac=0
+alter iload ac=1
+ac lin 2 6.1e6 12.2e6
+let zout = mag(v(vout))
+meas ac zout_range0_ohm find zout at=6.1e6
+meas ac zout_range1_ohm find zout at=12.2e6
+.endc
+.end

@@ -1,0 +1,24 @@
+natrail start-up from enable
+.param range_sel=0 trim_code=8 iload=15m cext=20p
+.include board.sp
+.include inductor.sp
+.include ../cells/natrail.sp
+
+xdut vin_die 0 vout sw vref iref en range trim0 trim1 trim2 trim3 natrail
+
+ven en_source 0 pwl(0 0 0.5u 0 0.501u {vdd})
+* the load draws its current only once the rail is up, as a powered circuit does
+bload vout 0 i={iload}*min(max(v(vout),0)/0.9,1)
+
+.ic v(xdut.xcore.stage)={vdd}
+
+.option interp
+.control
+set num_threads=1
+save v(vout) v(en)
+tran 0.5n 10u
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(vout) v(en)
+.endc
+.end

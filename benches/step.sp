@@ -1,0 +1,24 @@
+natrail load step 0 to 15 mA and back
+.param range_sel=0 trim_code=8 cext=20p
+.include board.sp
+.include inductor.sp
+.include ../cells/natrail.sp
+
+xdut vin_die 0 vout sw vref iref en range trim0 trim1 trim2 trim3 natrail
+
+ven en_source 0 {vdd}
+* 100 ns edges, up at 1 us and back at 5 us once the inductor carries the load
+iload vout 0 pwl(0 0 1u 0 1.1u 15m 5u 15m 5.1u 0)
+
+.ic v(xdut.xcore.stage)={vdd}
+
+.option interp
+.control
+set num_threads=1
+save v(vout) v(sw) @iload[current]
+tran 0.5n 8u
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(vout) v(sw) @iload[current]
+.endc
+.end

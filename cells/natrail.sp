@@ -1,0 +1,19 @@
+.subckt natrail vin vss vout sw vref iref en range trim0 trim1 trim2 trim3
+
+xbias vin vss iref active range pbias nbias icmp ready natrail_bias
+xota vin vss vref fb ota_out pbias natrail_ota
+xlshift vin vss ota_out gn gp pbias nbias active natrail_lshift
+xcore vin vss gn gp vout pbias nbias icmp cmp natrail_core
+xzcd vin vss sw ng pbias nbias zero natrail_zcd
+xdriver vin vss en ready cmp zero pg ng active natrail_driver
+xpower vin vss sw pg ng natrail_power
+xdivider vin vss vout fb trim0 trim1 trim2 trim3 natrail_divider
+xcout vout vss natrail_cout
+
+* wire estimates
+cwire_fb fb vss 20f
+cwire_ota ota_out vss 20f
+cwire_cmp cmp vss 10f
+cwire_pg pg vss 30f
+cwire_ng ng vss 30f
+.ends natrail

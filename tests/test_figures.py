@@ -1,0 +1,111 @@
+import numpy as np
+import pytest
+
+from measure import figures, loop, step, trim, trip
+from measure.waves import WaveError
+
+
+def hysteresis(upper, lower, points=2001, top=3e-3):
+    """A comparator swept up from 0 to top and back, with known trip currents."""
+    rising = np.linspace(0, top, points)
+    falling = rising[::-1]
+    up_state = (rising >= upper).astype(float)
+    down_state = (falling > lower).astype(float)
+    return ({"linear": rising, "state": up_state}, {"linear": falling, "state": down_state})
+
+
+@pytest.mark.parametrize("upper, lower", [(2.2e-3, 0.45e-3), (1.1e-3, 0.8e-3)])
+def test_trip_points_known(upper, lower):
+    up, down = hysteresis(upper, lower)
+    high, low = figures.trip_points(up["linear"], up["state"], down["linear"], down["state"], 0.5)
+    assert high == pytest.approx(upper, abs=3e-6)
+    assert low == pytest.approx(lower, abs=3e-6)
+
+
+def test_trip_ratios_each_range():
+    up, down = hysteresis(2.2e-3, 0.45e-3)
+    high_ratio, low_ratio, _, _ = trip.trip_ratios(up, down, 0)
+    assert high_ratio == pytest.approx(1.1, abs=0.005)
+    assert low_ratio == pytest.approx(0.9, abs=0.01)
+    high_ratio, low_ratio, _, _ = trip.trip_ratios(up, down, 1)
+    assert high_ratio == pytest.approx(2.2, abs=0.01)
+    assert low_ratio == pytest.approx(1.8, abs=0.02)
+
+
+def test_trip_stuck_output_fails():
+    up, down = hysteresis(2e-3, 0.5e-3)
+    down["state"] = np.zeros_like(down["state"])
+    with pytest.raises(WaveError):
+        trip.trip_ratios(up, down, 0)
+
+
+def two_pole(frequency, dc_gain=1000.0, first=25e3, second=40e6):
+    s = 1j * frequency
+    return dc_gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_phase_margin_two_poles():
+    frequency = np.logspace(3, 10, 4000)
+    margin, crossover = figures.phase_margin(frequency, two_pole(frequency))
+    # crossover where |T| = 1 and the margin 180 - atan(fc/f1) - atan(fc/f2), worked out in closed form
+    fc = crossover
+    assert abs(two_pole(np.array([fc]))[0]) == pytest.approx(1.0, rel=0.01)
+    expected = 180 - np.degrees(np.arctan(fc / 25e3) + np.arctan(fc / 40e6))
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert 40 < margin < 70
+
+
+def test_phase_margin_order_of_poles():
+    frequency = np.logspace(3, 10, 4000)
+    near, _ = figures.phase_margin(frequency, two_pole(frequency, second=20e6))
+    far, _ = figures.phase_margin(frequency, two_pole(frequency, second=80e6))
+    assert far > near + 10
+
+
+def test_phase_margin_needs_crossover():
+    frequency = np.logspace(3, 6, 100)
+    with pytest.raises(WaveError):
+        figures.phase_margin(frequency, 0.5 * np.ones_like(frequency))
+
+
+def test_loop_file(tmp_path):
+    from tests.waveforms import write
+    frequency = np.logspace(3, 10, 2000)
+    gain = two_pole(frequency)
+    write(tmp_path / "loop.txt", {"frequency": frequency, "loop_real": gain.real, "loop_imag": gain.imag})
+    margin, crossover = loop.loop_figures(str(tmp_path / "loop.txt"))
+    dense = np.logspace(7, 8, 20001)
+    expected = dense[np.argmin(np.abs(np.abs(two_pole(dense)) - 1))]
+    assert crossover == pytest.approx(expected, rel=0.01)
+    assert 40 < margin < 70
+
+
+def test_deviation_both_signs():
+    time = np.linspace(0, 4e-6, 4001)
+    vout = np.full_like(time, 1.1)
+    vout[(time > 1e-6) & (time < 1.2e-6)] = 1.04
+    vout[(time > 3e-6) & (time < 3.1e-6)] = 1.19
+    waves = {"scale": time, "v(vout)": vout}
+    up, down = step.deviations(waves, 1e-6, 3e-6, 0.5e-6, 4e-6)
+    assert up == pytest.approx(0.06, abs=1e-6)
+    assert down == pytest.approx(0.09, abs=1e-6)
+
+
+def test_settle_time_known():
+    time = np.linspace(0, 10e-6, 10001)
+    vout = np.where(time < 1e-6, 0.0, 1.1 * (1 - np.exp(-(time - 1e-6) / 1e-6)))
+    settle = figures.settle_time(time, vout, 1.1, 0.02, 1e-6, 0.1e-6)
+    # 2% of a first-order rise is reached after ln(50) time constants, plus half the mean's span
+    assert settle == pytest.approx(np.log(50) * 1e-6 + 0.05e-6, rel=0.03)
+
+
+def test_settle_never_fails():
+    time = np.linspace(0, 10e-6, 10001)
+    vout = np.full_like(time, 1.0)
+    with pytest.raises(WaveError):
+        figures.settle_time(time, vout, 1.1, 0.02, 1e-6, 0.1e-6)
+
+
+@pytest.mark.parametrize("reading, code", [(1.1, 8), (1.1 * 0.99, 10), (1.1 * 1.015, 5), (0.9, 15), (1.3, 0)])
+def test_trim_code(reading, code):
+    assert trim.code_for(reading) == code

@@ -1,0 +1,62 @@
+import numpy as np
+import pytest
+
+from measure import switching
+from measure.waves import WaveError
+from tests import waveforms
+
+
+def run(tmp_path, **settings):
+    time, columns, expected = waveforms.buck(**settings)
+    path = tmp_path / "waves.txt"
+    waveforms.write(path, {"time": time, **columns})
+    return switching.measure(str(path), 5e-6, 8e-6, 0), expected
+
+
+@pytest.mark.parametrize("settings", [{}, {"frequency": 8e6, "ripple": 0.004, "delay": 6e-9, "supply": 13e-3}])
+def test_known_answers(tmp_path, settings):
+    result, expected = run(tmp_path, **settings)
+    # the square wave's edge falls between two samples, so a delay reads up to half a step short
+    tolerance = {"chain_delay_ns": {"abs": 0.3}}
+    for name, value in expected.items():
+        assert result[name] == pytest.approx(value, **tolerance.get(name, {"rel": 0.02})), name
+
+
+def test_half_frequency_is_seen(tmp_path):
+    slow, _ = run(tmp_path, frequency=2.5e6)
+    assert slow["fsw_mhz"] == pytest.approx(2.5, rel=0.02)
+
+
+def test_delay_sign(tmp_path):
+    # a linear current that passes its trip after the edge would give a negative delay, which the chain cannot have
+    early, _ = run(tmp_path, delay=12e-9)
+    late, _ = run(tmp_path, delay=3e-9)
+    assert early["chain_delay_ns"] > late["chain_delay_ns"] > 0
+
+
+def test_range_setting(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_RANGE_SEL", "1")
+    assert switching.range_setting() == 1
+    monkeypatch.setenv("SIGNOFF_RANGE_SEL", "2")
+    with pytest.raises(WaveError):
+        switching.range_setting()
+    monkeypatch.delenv("SIGNOFF_RANGE_SEL")
+    with pytest.raises(WaveError):
+        switching.range_setting()
+
+
+def test_truncated_file_fails(tmp_path):
+    time, columns, _ = waveforms.buck(stop=6e-6)
+    path = tmp_path / "waves.txt"
+    waveforms.write(path, {"time": time, **columns})
+    with pytest.raises(WaveError, match="cut short"):
+        switching.measure(str(path), 5e-6, 8e-6, 0)
+
+
+def test_no_switching_fails(tmp_path):
+    time, columns, _ = waveforms.buck()
+    columns["v(sw)"] = np.zeros_like(time)
+    path = tmp_path / "waves.txt"
+    waveforms.write(path, {"time": time, **columns})
+    with pytest.raises(WaveError, match="rising edges"):
+        switching.measure(str(path), 5e-6, 8e-6, 0)

@@ -1,0 +1,48 @@
+import os
+import shutil
+
+import pytest
+
+from measure.waves import WaveError, read, window
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("truncated_row.txt", "columns"),
+    ("garbled_value.txt", "not numeric"),
+    ("header_only.txt", "rows"),
+    ("empty.txt", "empty"),
+    ("backwards.txt", "backwards"),
+    ("not_finite.txt", "not finite"),
+])
+def test_bad_files_fail(name, message):
+    with pytest.raises(WaveError, match=message):
+        read(os.path.join(CASES, name), ["v(vout)"])
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(WaveError, match="missing"):
+        read(str(tmp_path / "absent.txt"), ["v(vout)"])
+
+
+def test_missing_column_fails():
+    with pytest.raises(WaveError, match="no column"):
+        read(os.path.join(CASES, "short_run.txt"), ["v(sw)"])
+
+
+def test_short_run_fails_its_end():
+    with pytest.raises(WaveError, match="cut short"):
+        read(os.path.join(CASES, "short_run.txt"), ["v(vout)"], until=1e-6)
+
+
+def test_window_outside_fails():
+    waves = read(os.path.join(CASES, "short_run.txt"), ["v(vout)"])
+    with pytest.raises(WaveError, match="not inside"):
+        window(waves, 0.0, 1e-6)
+
+
+def test_good_file_reads(tmp_path):
+    shutil.copy(os.path.join(CASES, "short_run.txt"), tmp_path / "run.txt")
+    waves = read(str(tmp_path / "run.txt"), ["v(vout)"])
+    assert waves["v(vout)"][0] == pytest.approx(1.1)
