@@ -37,7 +37,7 @@ let loop_imag = imag(-v(fb)/v(fb_ota))
 wrdata loop_light.txt loop_real loop_imag
 alter vinject ac=0
 alter iload ac=1
-ac lin 2 6.1e6 12.2e6
+ac dec 100 1e6 1e8
 let zout = mag(v(vout))
 meas ac zout_range0_ohm find zout at=6.1e6
 meas ac zout_range1_ohm find zout at=12.2e6

@@ -10,7 +10,7 @@ ven en_source 0 pwl(0 0 0.5u 0 0.501u {vdd})
 * the load draws its current only once the rail is up, as a powered circuit does
 bload vout 0 i={iload}*min(max(v(vout),0)/0.9,1)
 
-.ic v(xdut.xcore.stage)={vdd}
+.ic v(xdut.xcore.stage)={vdd} v(xdut.xdriver.hold)={vdd} v(xdut.xdriver.hold_b)=0
 
 .option interp
 .control

@@ -10,7 +10,7 @@ ven en_source 0 {vdd}
 * 100 ns edges, up at 1 us and back at 5 us once the inductor carries the load
 iload vout 0 pwl(0 0 1u 0 1.1u 15m 5u 15m 5.1u 0)
 
-.ic v(xdut.xcore.stage)={vdd}
+.ic v(xdut.xcore.stage)={vdd} v(xdut.xdriver.hold)={vdd} v(xdut.xdriver.hold_b)=0
 
 .option interp
 .control

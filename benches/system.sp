@@ -10,7 +10,7 @@ ven en_source 0 {vdd}
 iload vout 0 {iload}
 
 * comparator and zero-current latch start low
-.ic v(xdut.xcore.cmp_internal)=0
+.ic v(xdut.xcore.stage)={vdd} v(xdut.xdriver.hold)={vdd} v(xdut.xdriver.hold_b)=0
 
 .option interp
 .control

@@ -2,31 +2,31 @@ natrail comparator trip points
 .param range_sel=0 trim_code=8 cext=0
 .include board.sp
 
-* sensing chain with the level shifter and bias, vout held
+* the linear stage alone, its load swept slowly up and back
 xbias vin_die 0 iref active range pbias nbias icmp ready natrail_bias
-xlshift vin_die 0 drive gn gp pbias nbias active natrail_lshift
+xota vin_die 0 vref fb ota_out pbias natrail_ota
+xlshift vin_die 0 ota_out gn gp pbias nbias active natrail_lshift
 xcore vin_die 0 gn gp vout pbias nbias icmp cmp natrail_core
+xdivider vin_die 0 vout fb trim0 trim1 trim2 trim3 natrail_divider
+xcout vout 0 natrail_cout
 vactive active 0 {vdd}
 ven en_source 0 {vdd}
-vhold hold 0 1.1
-rhold hold vout 0.1
 ccmp_load cmp 0 20f
-* the level shifter's input stands in for the OTA output, swept through a source impedance
-vsweep sweep 0 0.8
-rsweep sweep drive 1k
 
+* 0.05 mA/us moves a trip by under 1% of the 0.25 mA window edge for a chain delay of 50 ns
+iload vout 0 pwl(0 -0.3m 2u -0.3m 62u 2.7m 122u -0.3m)
+.ic v(xcore.stage)={vdd}
+
+.option interp
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(cmp) i(vhold) v(vin_die)
-dc vsweep 0.70 1.00 0.0002
-let linear = -i(vhold)
-let state = v(cmp)/v(vin_die)
-wrdata trip_up.txt linear state
-dc vsweep 1.00 0.70 -0.0002
-let linear = -i(vhold)
-let state = v(cmp)/v(vin_die)
-wrdata trip_down.txt linear state
+save v(cmp) v(vin_die) @m.xcore.xhigh.msky130_fd_pr__nfet_03v3_nvt[id] @m.xcore.xlow.msky130_fd_pr__pfet_01v8_lvt[id]
+tran 5n 122u
+* ngspice gives both drain currents as magnitudes, so the linear-stage current is their difference
+let sensed_current = @m.xcore.xhigh.msky130_fd_pr__nfet_03v3_nvt[id] - @m.xcore.xlow.msky130_fd_pr__pfet_01v8_lvt[id]
+let output_state = v(cmp)/v(vin_die)
+wrdata trip.txt sensed_current output_state
 .endc
 .end

@@ -88,6 +88,8 @@ def trip_points(up_current, up_state, down_current, down_state, level):
     k, j = rise[0], fall[0]
     upper = np.interp(level, up_state[k:k + 2], up_current[k:k + 2])
     lower = np.interp(level, down_state[j:j + 2][::-1], down_current[j:j + 2][::-1])
+    if lower >= upper:
+        raise WaveError(f"the output falls at {lower:.4g}, not below where it rose ({upper:.4g}), so it has no hysteresis")
     return float(upper), float(lower)
 
 

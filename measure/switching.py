@@ -11,10 +11,11 @@ COLUMNS = ["v(vout)", "v(sw)", "v(vin)", "i(lbond_vin)", "i(linductor)", "@iload
 WINDOW_HIGH = {0: 2e-3, 1: 1e-3}
 
 
-def range_setting():
-    value = os.environ.get("SIGNOFF_RANGE_SEL")
+def range_setting(default=None):
+    """The row's range from the run's parameters, else the deck's own setting given on the command line."""
+    value = os.environ.get("SIGNOFF_RANGE_SEL", default)
     if value is None:
-        raise WaveError("SIGNOFF_RANGE_SEL is not set")
+        raise WaveError("SIGNOFF_RANGE_SEL is not set and no --range was given")
     setting = int(float(value))
     if setting not in WINDOW_HIGH:
         raise WaveError(f"range {value} is neither 0 nor 1")
@@ -58,9 +59,10 @@ def main():
     parser.add_argument("--waves", default="waves.txt")
     parser.add_argument("--window", nargs=2, type=float, required=True, metavar=("START", "STOP"))
     parser.add_argument("--figures", nargs="+", required=True)
+    parser.add_argument("--range", help="the deck's range where the row sets none")
     args = parser.parse_args()
     path = os.path.join(run_folder(), args.waves)
-    result = measure(path, args.window[0], args.window[1], range_setting())
+    result = measure(path, args.window[0], args.window[1], range_setting(args.range))
     for name in args.figures:
         if name not in result:
             raise WaveError(f"no figure {name}")

@@ -37,7 +37,7 @@ def deck(root, header, netlist, condition, code):
 xdut vin_die 0 vout sw vref iref en range trim0 trim1 trim2 trim3 natrail
 ven en_source 0 {{vdd}}
 iload vout 0 {{iload}}
-.ic v(xdut.xcore.stage)={{vdd}}
+.ic v(xdut.xcore.stage)={{vdd}} v(xdut.xdriver.hold)={{vdd}} v(xdut.xdriver.hold_b)=0
 .option interp
 .control
 set num_threads=1

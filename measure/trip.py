@@ -2,6 +2,8 @@
 import argparse
 import os
 
+import numpy as np
+
 from measure import figures
 from measure.switching import range_setting
 from measure.waves import emit, read, run_folder
@@ -9,21 +11,21 @@ from measure.waves import emit, read, run_folder
 WINDOW = {0: (2e-3, 0.5e-3), 1: (1e-3, 0.25e-3)}
 
 
-def trip_ratios(up, down, setting):
-    upper, lower = figures.trip_points(up["linear"], up["state"], down["linear"], down["state"], 0.5)
+def trip_ratios(current, state, setting):
+    """Ratios of the upper and lower trip to the window currents, from a slow ramp up and back."""
+    turn = int(np.argmax(current))
+    upper, lower = figures.trip_points(current[:turn + 1], state[:turn + 1], current[turn:], state[turn:], 0.5)
     high, low = WINDOW[setting]
     return upper / high, lower / low, upper, lower
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--up", default="trip_up.txt")
-    parser.add_argument("--down", default="trip_down.txt")
+    parser.add_argument("--waves", default="trip.txt")
+    parser.add_argument("--stop", type=float, required=True)
     args = parser.parse_args()
-    folder = run_folder()
-    up = read(os.path.join(folder, args.up), ["linear", "state"])
-    down = read(os.path.join(folder, args.down), ["linear", "state"])
-    high_ratio, low_ratio, upper, lower = trip_ratios(up, down, range_setting())
+    waves = read(os.path.join(run_folder(), args.waves), ["sensed_current", "output_state"], until=args.stop)
+    high_ratio, low_ratio, upper, lower = trip_ratios(waves["sensed_current"], waves["output_state"], range_setting())
     emit("high_ratio", high_ratio)
     emit("low_ratio", low_ratio)
     emit("trip_high_ma", 1e3 * upper)

@@ -11,32 +11,44 @@ def hysteresis(upper, lower, points=2001, top=3e-3):
     falling = rising[::-1]
     up_state = (rising >= upper).astype(float)
     down_state = (falling > lower).astype(float)
-    return ({"linear": rising, "state": up_state}, {"linear": falling, "state": down_state})
+    return ({"sensed_current": rising, "output_state": up_state}, {"sensed_current": falling, "output_state": down_state})
 
 
 @pytest.mark.parametrize("upper, lower", [(2.2e-3, 0.45e-3), (1.1e-3, 0.8e-3)])
 def test_trip_points_known(upper, lower):
     up, down = hysteresis(upper, lower)
-    high, low = figures.trip_points(up["linear"], up["state"], down["linear"], down["state"], 0.5)
+    high, low = figures.trip_points(up["sensed_current"], up["output_state"], down["sensed_current"], down["output_state"], 0.5)
     assert high == pytest.approx(upper, abs=3e-6)
     assert low == pytest.approx(lower, abs=3e-6)
 
 
+def joined(up, down):
+    return (np.concatenate([up["sensed_current"], down["sensed_current"]]),
+            np.concatenate([up["output_state"], down["output_state"]]))
+
+
 def test_trip_ratios_each_range():
-    up, down = hysteresis(2.2e-3, 0.45e-3)
-    high_ratio, low_ratio, _, _ = trip.trip_ratios(up, down, 0)
+    current, state = joined(*hysteresis(2.2e-3, 0.45e-3))
+    high_ratio, low_ratio, _, _ = trip.trip_ratios(current, state, 0)
     assert high_ratio == pytest.approx(1.1, abs=0.005)
     assert low_ratio == pytest.approx(0.9, abs=0.01)
-    high_ratio, low_ratio, _, _ = trip.trip_ratios(up, down, 1)
+    high_ratio, low_ratio, _, _ = trip.trip_ratios(current, state, 1)
     assert high_ratio == pytest.approx(2.2, abs=0.01)
     assert low_ratio == pytest.approx(1.8, abs=0.02)
 
 
 def test_trip_stuck_output_fails():
     up, down = hysteresis(2e-3, 0.5e-3)
-    down["state"] = np.zeros_like(down["state"])
+    down["output_state"] = np.zeros_like(down["output_state"])
     with pytest.raises(WaveError):
-        trip.trip_ratios(up, down, 0)
+        trip.trip_ratios(*joined(up, down), 0)
+
+
+def test_trip_chatter_fails():
+    up, down = hysteresis(2e-3, 0.5e-3)
+    up["output_state"][1400:1410:2] = 0.0
+    with pytest.raises(WaveError, match="one rise"):
+        trip.trip_ratios(*joined(up, down), 0)
 
 
 def two_pole(frequency, dc_gain=1000.0, first=25e3, second=40e6):

@@ -46,3 +46,4 @@ def test_good_file_reads(tmp_path):
     shutil.copy(os.path.join(CASES, "short_run.txt"), tmp_path / "run.txt")
     waves = read(str(tmp_path / "run.txt"), ["v(vout)"])
     assert waves["v(vout)"][0] == pytest.approx(1.1)
+

@@ -16,6 +16,7 @@ CORNERS = {"tt": ("tt", 27), "ss": ("ss", -40), "ff": ("ff", 105)}
 DEVICES = [
     ("nfet_01v8", 1, [0.15, 0.5, 1.0, 2.0, 4.0], [0.0]),
     ("pfet_01v8", -1, [0.15, 0.5, 1.0, 2.0, 4.0], [0.0]),
+    ("pfet_01v8_lvt", -1, [0.35, 0.5, 1.0, 2.0], [0.0]),
     ("nfet_03v3_nvt", 1, [0.5, 0.9], [0.0, 1.1]),
 ]
 WIDTH = 10.0
@@ -34,8 +35,8 @@ def deck(process, temp, out_file):
     lines = [f"gm/id sweep {process} {temp}", f".lib {KIT_LIB} {process}", f".temp {temp}", "vg g 0 0"]
     saves = []
     for index, (device, polarity, length, vsb) in enumerate(instances()):
-        # the source sits at -vsb for n devices and +vsb for p devices, so the gate drive is the sweep itself
-        source = -polarity * vsb
+        # the source sits vsb above the body for n devices and below it for p devices
+        source = polarity * vsb
         lines.append(f"vs{index} s{index} 0 {source}")
         lines.append(f"vd{index} d{index} 0 {source + polarity * VDS}")
         lines.append(f"eg{index} g{index} 0 vol='{source} + {polarity}*v(g)'")

@@ -1,0 +1,40 @@
+PYTHON ?= python3
+VENV := build/venv
+SIGNOFF := signoff
+CONFIG := signoff/natrail.toml
+
+.PHONY: all venv tables sizes typical test pytest signoff shutdown clean
+
+all: test
+
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet -r requirements.txt
+	touch $@
+
+tables: venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 tools/sweep_tables.py
+
+sizes: tables
+	for script in tools/size_*.py; do PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 $$script || exit 1; done
+
+# whole circuit at tt: mean output, switching frequency in both ranges, inductor share, efficiency
+typical: venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim $(CONFIG) system efficiency --corner tt --out build/typical
+
+pytest: venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 -m pytest -q tests
+
+signoff: venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) run $(CONFIG)
+
+test: pytest signoff
+
+# en falling at 15 mA and right after the step back, at tt
+shutdown: venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim $(CONFIG) shutdown --corner tt --at shutdown_case=0,1 --out build/shutdown
+
+clean:
+	rm -rf build

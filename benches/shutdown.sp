@@ -1,0 +1,33 @@
+natrail shutdown under load
+.param range_sel=0 trim_code=8 cext=20p shutdown_case=0
+.include board.sp
+.include inductor.sp
+.include ../cells/natrail.sp
+
+xdut vin_die 0 vout sw vref iref en range trim0 trim1 trim2 trim3 natrail
+
+* case 0 opens en at 15 mA. Case 1 steps the load back to zero at 5 us and opens en 0.2 us later,
+* with most of the load current still in the inductor.
+.param en_fall={5u + 0.2u*shutdown_case}
+.param load_back={5u + 10u*(1 - shutdown_case)}
+ven en_source 0 pwl(0 {vdd} {en_fall} {vdd} {en_fall + 1n} 0)
+bload vout 0 i=15m*min(max(v(vout),0)/0.9,1)*(time < load_back ? 1 : (time > load_back + 100n ? 0 : 1 - (time - load_back)/100n))
+
+.ic v(xdut.xcore.stage)={vdd} v(xdut.xdriver.hold)={vdd} v(xdut.xdriver.hold_b)=0
+
+.option interp
+.control
+set num_threads=1
+save v(vout) v(sw) v(en) i(linductor) v(xdut.active)
+tran 0.5n 8u
+meas tran vout_max_v max v(vout) from=4.5u to=8u
+meas tran vout_min_v min v(vout) from=4.5u to=6u
+meas tran sw_max_v max v(sw) from=4.5u to=8u
+meas tran sw_min_v min v(sw) from=4.5u to=8u
+meas tran inductor_at_en_a find i(linductor) when v(en)=0.9 fall=1
+meas tran active_off_s when v(xdut.active)=0.9 fall=1
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(vout) v(sw) v(en) i(linductor) v(xdut.active)
+.endc
+.end

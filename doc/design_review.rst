@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second review of the plan and the specification followed. Each serious finding has a test or run that covers it. The table keeps the failing case, its severity, the fix and where the fix is checked. Status reports what the schematic shows at the typical corner today.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - Range 1 at 15 mA and ff_hot. A mean linear current of 0.65 mA and a crossover of 8 to 12 MHz leave 32 to 80 ohm of output impedance at the switching frequency, so the ripple reaches 22 to 47 mV.
+     - serious
+     - The loop is sized by gm_o times f_c, and the crossover is placed near 22 MHz.
+     - ripple row in both ranges at every corner; the loop bench prints Z_out at 6.1 and 12.2 MHz.
+   * - R2
+     - Zero load with a large output capacitor. The output pole near 26 MHz and the gn and divider poles leave 18 to 43 degrees of phase margin.
+     - serious
+     - 10 pF on chip plus 20 pF allowed for pad, board and load, a class-AB quiescent of about 0.4 mA, followers of 150 uA on gn and gp, and a divider whose feed-forward capacitor cancels its pole.
+     - phase_margin row at 0 and 15 mA, each run with 0 and 20 pF of external capacitance.
+   * - R3
+     - Lower trip point of range 1 at ss_cold with small replica units. Sigma of 13 to 18% puts the worst of 20 samples near the 30% limit.
+     - serious
+     - Replica units at 49.5 um2 (native) and 15 um2 (pfet_01v8_lvt), conveyor pair of 40 um2 each, and the primary's mismatch scaled by its 200 units.
+     - trip rows with 20 samples at every corner, judged on the schematic until the core is drawn.
+   * - R4
+     - A conveyor with no standing bias cuts off its x input each cycle, the chain takes about 40 ns and the frequency falls to 3 to 5 MHz.
+     - serious
+     - A standing bias of 5 uA on each side of the conveyor, subtracted from z by a matched leg. Trip points come from a static two-way sweep.
+     - trip bench as a two-way DC sweep; the system bench prints the chain delay and the switching frequency.
+   * - R5
+     - en falls right after the step back with 14 mA in the inductor. Both switches open and the output capacitor charges to several volts. At en rising the driver runs before the comparator is biased.
+     - serious
+     - At en falling the PMOS opens at once, the NMOS stays under the zero-current detector, and active keeps the bias on until 0.35 us after the detector has latched. The driver waits for ready.
+     - make shutdown, recorded below; startup row.
+   * - R6
+     - Inductor return current through metal shared with the y tap shifts the lower trip of range 1 by 14%.
+     - serious
+     - The inductor return and the load join vout outside the core, and y taps the array's source bus at its centroid.
+     - the layout script's printed bus resistance. The core is not drawn yet, so this stays open and listed.
+   * - R7
+     - The delay budget omitted the output node's own lag.
+     - minor
+     - Included.
+     - chain delay printed by the system bench.
+   * - R8
+     - An initial inductor current needs uic, which skips the operating point.
+     - minor
+     - Every whole-circuit run solves its operating point with the comparator's gain stage held high by .ic, so the comparator output starts low and the inductor ramps from zero.
+     - CPU time of each whole-circuit run, in the datasheet.
+   * - R9
+     - A zero-current detector aimed at 0 to 1 mA trips late and restarts the negative-current limit cycle.
+     - minor
+     - It trips at 1 to 3 mA and is latched until the next PMOS-on.
+     - idle row; the step bench after the step back.
+   * - R10
+     - A csb edge with no frame loads an unreset shift register.
+     - minor
+     - The shift register resets to the reset frame.
+     - logic rows. The configuration register is not built yet, so this stays listed.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - case
+     - failing case
+     - fix
+     - test or run and status
+   * - S1
+     - en falls with 1 to 3 mA left in the inductor after the detector trips. With the bias off, that current charges vout through the NMOS body diode.
+     - active stays high for at least 0.2 us after en is low and the zero-current latch is set.
+     - make shutdown, recorded below.
+   * - S2
+     - The trip budget left out the mismatch of the conveyor's standing bias and the subtracting leg.
+     - The x source and the subtracting source are one matched pair of four unit areas each. Both terms now stand in the trip budget of the datasheet.
+     - trip rows with 20 samples. Open, listed in signoff/pending until the extracted core is judged.
+   * - S3
+     - Pad, board and load capacitance on vout lowers the output pole and takes the phase margin below 45 degrees.
+     - 20 pF is allowed outside the IP. natrail_cout is 10 pF, and the loop, ripple and step benches carry the 20 pF.
+     - loop bench at 0 and 20 pF of external capacitance, which prints the lower margin.
+   * - S4
+     - Range 1 switches near 7 MHz, not 12 MHz, because the loop delay widens the window. No row shows it.
+     - Not fixed yet. The efficiency and ripple benches print the switching frequency of each range at transistor level.
+     - project rows on the switching frequency of each range. Open, listed in signoff/pending.
