@@ -8,7 +8,7 @@ from measure import figures
 from measure.waves import WaveError, emit, read, run_folder, window
 
 COLUMNS = ["v(vout)", "v(sw)", "v(vin)", "i(lbond_vin)", "i(linductor)", "@iload[current]"]
-WINDOW_HIGH = {0: 2e-3, 1: 1e-3}
+WINDOW = {0: (2e-3, 0.5e-3), 1: (1e-3, 0.25e-3)}
 
 
 def range_setting(default=None):
@@ -17,23 +17,38 @@ def range_setting(default=None):
     if value is None:
         raise WaveError("SIGNOFF_RANGE_SEL is not set and no --range was given")
     setting = int(float(value))
-    if setting not in WINDOW_HIGH:
+    if setting not in WINDOW:
         raise WaveError(f"range {value} is neither 0 nor 1")
     return setting
 
 
-def chain_delay(time, linear, sw, threshold, level):
-    """Median time from the linear current rising through its upper trip to sw rising."""
-    edges = figures.crossings(time, sw, level, rising=True)
-    ups = figures.crossings(time, linear, threshold, rising=True)
-    delays = []
-    for edge in edges:
-        before = ups[ups < edge]
+def turning_points(time, linear, sw, level):
+    """The linear current where each switching edge turns it: its peak at sw rising and its valley at sw falling."""
+    rises = figures.crossings(time, sw, level, rising=True)
+    falls = figures.crossings(time, sw, level, rising=False)
+    if len(rises) < 3 or len(falls) < 3:
+        raise WaveError(f"{len(rises)} rising and {len(falls)} falling edges, too few for the turning points")
+    return rises, np.interp(rises, time, linear), falls, np.interp(falls, time, linear)
+
+
+def effective_delays(time, linear, sw, level, high, low):
+    """How long the linear current runs past each window edge before the switch turns it, from the
+    overshoot and the slope between turning points. A lead that decides early gives a negative delay."""
+    rises, peaks, falls, valleys = turning_points(time, linear, sw, level)
+    up, down = [], []
+    for rise, peak in zip(rises, peaks):
+        before = falls[falls < rise]
         if len(before):
-            delays.append(edge - before[-1])
-    if len(delays) < 3:
-        raise WaveError(f"{len(delays)} switching edges follow a trip crossing, too few for a chain delay")
-    return float(np.median(delays))
+            valley = valleys[len(before) - 1]
+            up.append((peak - high) * (rise - before[-1]) / (peak - valley))
+    for fall, valley in zip(falls, valleys):
+        before = rises[rises < fall]
+        if len(before):
+            peak = peaks[len(before) - 1]
+            down.append((low - valley) * (fall - before[-1]) / (peak - valley))
+    if len(up) < 2 or len(down) < 2:
+        raise WaveError("too few whole cycles for the effective delays")
+    return float(np.median(up)), float(np.median(down)), float(np.median(peaks)), float(np.median(valleys))
 
 
 def measure(path, start, stop, setting):
@@ -48,8 +63,11 @@ def measure(path, start, stop, setting):
         "fsw_mhz": 1e-6 * figures.frequency(time, sw, level),
         "inductor_share_pct": 100.0 * figures.mean_between(time, inductor, first, last) / figures.mean_between(time, load, first, last),
         "eff_pct": figures.efficiency(time, vout * load, vin * waves["i(lbond_vin)"], first, last),
-        "chain_delay_ns": 1e9 * chain_delay(time, load - inductor, sw, WINDOW_HIGH[setting], level),
     }
+    high, low = WINDOW[setting]
+    delay_high, delay_low, peak, valley = effective_delays(time, load - inductor, sw, level, high, low)
+    result |= {"delay_high_ns": 1e9 * delay_high, "delay_low_ns": 1e9 * delay_low,
+               "linear_peak_ma": 1e3 * peak, "linear_valley_ma": 1e3 * valley}
     result["vout_cycle_mean_v"] = figures.mean_between(time, vout, first, last)
     return result
 

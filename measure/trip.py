@@ -5,11 +5,8 @@ import os
 import numpy as np
 
 from measure import figures
-from measure.switching import range_setting
+from measure.switching import WINDOW, range_setting
 from measure.waves import emit, read, run_folder
-
-WINDOW = {0: (2e-3, 0.5e-3), 1: (1e-3, 0.25e-3)}
-
 
 def trip_ratios(current, state, setting):
     """Ratios of the upper and lower trip to the window currents, from a slow ramp up and back."""

@@ -13,11 +13,13 @@ def run(tmp_path, **settings):
     return switching.measure(str(path), 5e-6, 8e-6, 0), expected
 
 
-@pytest.mark.parametrize("settings", [{}, {"frequency": 8e6, "ripple": 0.004, "delay": 6e-9, "supply": 13e-3}])
+@pytest.mark.parametrize("settings", [{}, {"frequency": 8e6, "ripple": 0.004, "delay_high": 3e-9, "delay_low": 9e-9, "supply": 13e-3},
+                                      {"delay_high": -5e-9, "delay_low": -2e-9}])
 def test_known_answers(tmp_path, settings):
     result, expected = run(tmp_path, **settings)
-    # the square wave's edge falls between two samples, so a delay reads up to half a step short
-    tolerance = {"chain_delay_ns": {"abs": 0.3}}
+    # the square wave's edge falls between two samples, so a delay reads up to half a step off
+    tolerance = {"delay_high_ns": {"abs": 0.3}, "delay_low_ns": {"abs": 0.3},
+                 "linear_peak_ma": {"abs": 0.02}, "linear_valley_ma": {"abs": 0.02}}
     for name, value in expected.items():
         assert result[name] == pytest.approx(value, **tolerance.get(name, {"rel": 0.02})), name
 
@@ -27,11 +29,11 @@ def test_half_frequency_is_seen(tmp_path):
     assert slow["fsw_mhz"] == pytest.approx(2.5, rel=0.02)
 
 
-def test_delay_sign(tmp_path):
-    # a linear current that passes its trip after the edge would give a negative delay, which the chain cannot have
-    early, _ = run(tmp_path, delay=12e-9)
-    late, _ = run(tmp_path, delay=3e-9)
-    assert early["chain_delay_ns"] > late["chain_delay_ns"] > 0
+def test_delay_edges_not_swapped(tmp_path):
+    result, _ = run(tmp_path, delay_high=12e-9, delay_low=2e-9)
+    assert result["delay_high_ns"] > 5 > result["delay_low_ns"] > 0
+    result, _ = run(tmp_path, delay_high=2e-9, delay_low=12e-9)
+    assert result["delay_low_ns"] > 5 > result["delay_high_ns"] > 0
 
 
 def test_range_setting(monkeypatch):

@@ -1,0 +1,44 @@
+Design failures
+===============
+
+Each failure met while building the first cut, with its cause and its fix. Figures are from the schematic at tt unless a corner is named.
+
+Low side could not sink the step-back current
+---------------------------------------------
+A pfet_01v8 low side sinks only 0.9 mA from 1.1 V with its gate at vss at ss and -40 C, because its threshold is near 1.1 V there. The step back from 15 mA needs it to sink the whole inductor current for about 0.6 us. The low side and its replica unit are pfet_01v8_lvt, which sinks 17 mA with its gate at 0.3 V at the same corner. Its mismatch is about twice that of pfet_01v8, which raises the pfet term of the trip budget from 1.6% to about 3%.
+
+pfet_01v8 inputs do not fit at 1.65 V
+-------------------------------------
+vref + VSG + the tail's saturation voltage exceeds 1.65 V at ss and -40 C with pfet_01v8 inputs. The OTA's input pair and the conveyor's devices that sit on vout are lvt.
+
+Class-AB quiescent above budget
+-------------------------------
+The level shifter's followers must carry 150 uA to put the gn and gp poles near 4 mS over 8 pF, and translinear matching then needs them 200 output units wide to set 0.15 mA in the output stage. At 40 units the quiescent is about 0.4 mA. The extra 0.25 mA costs about 0.5 mW at full load and stays inside the zero-load current limit. A fix is a follower of fewer units with its own small translinear bias loop.
+
+Phase margin with load capacitance
+----------------------------------
+With 20 pF on chip and 20 pF of pad, board and load, the zero-load phase margin was 39.6 degrees at a 25 MHz crossover. natrail_cout was cut to 10 pF and the divider's shunt capacitor was raised so that its high-frequency ratio sits about 10% below the string's, which lowers the crossover to 21.7 MHz at tt and 19.7 MHz at ff_hot, under the 22 MHz budget. The ripple is then checked directly by the ripple bench and Z_out by the loop bench, not through the crossover budget.
+
+Supply bounce on vout
+---------------------
+Without decoupling on vin, each PMOS edge rings the die supply through the 1 nH bond wire and put 70 mV spikes on vout. natrail_power now carries 100 pF of cap_mim_m3_1 across vin and vss. The ring remains near 500 MHz at about 0.1 V and still shows on vout as about 8 mV. Damping the decoupling with a series resistance of about 3 ohm, or more capacitance, is the next step.
+
+Conveyor offset across corners
+------------------------------
+The first conveyor was a plain lvt pair over an nfet mirror. Its mirror drains sat at VGS and at vout - VSG, which differ by up to 0.33 V across corners, so its x offset was -1.2 mV at tt, 5.6 mV at ss_cold and -8.4 mV at ff_hot. Each mV moves the lower trip of range 1 by about 10%, so ss_cold and ff_hot missed the 30% limit. The conveyor now holds x on vout with a cascoded nfet error amplifier, an lvt follower and three matched cascoded sinks for x, y and z. Its offset is 0.4 mV at tt, 1.7 mV at ss_cold and -0.4 mV at ff_hot at the lower trip of range 1.
+
+Conveyor loop oscillated
+------------------------
+The first error-amplifier conveyor rang, because the follower's node and the x node formed two poles near the error node's. The sinks were shortened to L = 1 um, the follower's current doubled, and 0.1 pF of cap_mim_m3_1 makes the error node dominant.
+
+Chain delay
+-----------
+The first comparator took 42 to 89 ns to decide, against a 9 ns budget. Its decision nodes swing from near vin to the diode voltage with only the overdrive current, into about 0.3 pF, and the first conveyor took about 20 ns to settle. Range 0 then switched at 2.6 MHz with the linear current swinging from -0.4 to 4.1 mA. The decision devices were cut to 2 um by 2 um, which brings the delay to about 26 ns. The remainder is taken out by a lead: cmp's swing about its mean is proportional to the inductor voltage, so a 313 kohm and 6 pF network from cmp into the z cascode subtracts 30 ns of the sensed current's slope. Range 0 now switches at 5.9 MHz with the linear current between 0.45 and 1.94 mA, and range 1 at 9.3 MHz.
+
+Hysteresis shrinks at ff_hot
+----------------------------
+Decision devices of L = 1 um put the trips of range 0 at 0.73 and 1.33 of the window at ff_hot, outside the 30% limit, because drain-induced barrier lowering of the short lvt devices weakens the cross devices as their drains rise toward vin. L = 2 um brings them to 0.76 and 1.26, at the cost of about 9 ns of delay.
+
+Zero-current detector decides late
+----------------------------------
+The detector's decision node charges at about 0.1 uA per mV of overdrive, so it decides about 115 ns after its static trip on the 23 mA/us freewheel slope. The static trip is set at 4.7 mA so that the real trip lands at 2.0 to 2.3 mA over the corners. The lag depends on vout over L, so another inductor moves the trip. A second gain stage, or more current in the sense branch, would remove the dependence.
