@@ -16,6 +16,7 @@ iload vout 0 {iload}
 set num_threads=1
 save v(vout) v(vin) i(lbond_vin)
 tran 0.5n 3u
+rusage time
 meas tran iin_avg avg i(lbond_vin) from=2u to=3u
 let iin_ma = 1e3*iin_avg
 print iin_ma

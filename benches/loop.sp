@@ -6,7 +6,8 @@ natrail linear loop gain and output impedance
 xbias vin_die 0 iref active range pbias nbias icmp ready natrail_bias
 xota vin_die 0 vref fb_ota ota_out pbias natrail_ota
 xlshift vin_die 0 ota_out gn gp pbias nbias active natrail_lshift
-xcore vin_die 0 gn gp vout pbias nbias icmp cmp natrail_core
+* the switches rest, so pmos_on is low
+xcore vin_die 0 gn gp vout pbias nbias icmp cmp 0 natrail_core
 xdivider vin_die 0 vout fb trim0 trim1 trim2 trim3 natrail_divider
 xcout vout 0 natrail_cout
 vactive active 0 {vdd}
@@ -38,6 +39,7 @@ wrdata loop_light.txt loop_real loop_imag
 alter vinject ac=0
 alter iload ac=1
 ac dec 100 1e6 1e8
+rusage time
 let zout = mag(v(vout))
 meas ac zout_range0_ohm find zout at=6.1e6
 meas ac zout_range1_ohm find zout at=12.2e6

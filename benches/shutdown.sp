@@ -20,6 +20,7 @@ bload vout 0 i=15m*min(max(v(vout),0)/0.9,1)*(time < load_back ? 1 : (time > loa
 set num_threads=1
 save v(vout) v(sw) v(en) i(linductor) v(xdut.active)
 tran 0.5n 8u
+rusage time
 meas tran vout_max_v max v(vout) from=4.5u to=8u
 meas tran vout_min_v min v(vout) from=4.5u to=6u
 meas tran sw_max_v max v(sw) from=4.5u to=8u

@@ -17,6 +17,7 @@ bload vout 0 i={iload}*min(max(v(vout),0)/0.9,1)
 set num_threads=1
 save v(vout) v(en)
 tran 0.5n 10u
+rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(vout) v(en)

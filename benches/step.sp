@@ -17,6 +17,7 @@ iload vout 0 pwl(0 0 1u 0 1.1u 15m 5u 15m 5.1u 0)
 set num_threads=1
 save v(vout) v(sw) @iload[current]
 tran 0.5n 8u
+rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(vout) v(sw) @iload[current]

@@ -17,6 +17,7 @@ iload vout 0 {iload}
 set num_threads=1
 save v(vout) v(sw) v(vin) i(lbond_vin) i(linductor) @iload[current] v(xdut.cmp)
 tran 0.5n 8u
+rusage time
 meas tran vout_mean_v avg v(vout) from=5u to=8u
 set wr_singlescale
 set wr_vecnames

@@ -6,7 +6,8 @@ natrail comparator trip points
 xbias vin_die 0 iref active range pbias nbias icmp ready natrail_bias
 xota vin_die 0 vref fb ota_out pbias natrail_ota
 xlshift vin_die 0 ota_out gn gp pbias nbias active natrail_lshift
-xcore vin_die 0 gn gp vout pbias nbias icmp cmp natrail_core
+* the switches rest, so pmos_on is low
+xcore vin_die 0 gn gp vout pbias nbias icmp cmp 0 natrail_core
 xdivider vin_die 0 vout fb trim0 trim1 trim2 trim3 natrail_divider
 xcout vout 0 natrail_cout
 vactive active 0 {vdd}
@@ -24,6 +25,7 @@ set wr_singlescale
 set wr_vecnames
 save v(cmp) v(vin_die) @m.xcore.xhigh.msky130_fd_pr__nfet_03v3_nvt[id] @m.xcore.xlow.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 5n 122u
+rusage time
 * ngspice gives both drain currents as magnitudes, so the linear-stage current is their difference
 let sensed_current = @m.xcore.xhigh.msky130_fd_pr__nfet_03v3_nvt[id] - @m.xcore.xlow.msky130_fd_pr__pfet_01v8_lvt[id]
 let output_state = v(cmp)/v(vin_die)

@@ -3,9 +3,9 @@
 xbias vin vss iref active range pbias nbias icmp ready natrail_bias
 xota vin vss vref fb ota_out pbias natrail_ota
 xlshift vin vss ota_out gn gp pbias nbias active natrail_lshift
-xcore vin vss gn gp vout pbias nbias icmp cmp natrail_core
+xcore vin vss gn gp vout pbias nbias icmp cmp pmos_on natrail_core
 xzcd vin vss sw ng pbias nbias zero natrail_zcd
-xdriver vin vss en ready cmp zero pg ng active natrail_driver
+xdriver vin vss en ready cmp zero pg ng active pmos_on natrail_driver
 xpower vin vss sw pg ng natrail_power
 xdivider vin vss vout fb trim0 trim1 trim2 trim3 natrail_divider
 xcout vout vss natrail_cout

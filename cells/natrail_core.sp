@@ -1,4 +1,4 @@
-.subckt natrail_core vin vss gn gp vout pbias nbias icmp cmp
+.subckt natrail_core vin vss gn gp vout pbias nbias icmp cmp pmos_on
 
 * primary class-AB output
 xhigh vin gn vout vss sky130_fd_pr__nfet_03v3_nvt w=55 l=0.9 mult=200 m=200
@@ -95,12 +95,12 @@ xloadstage stage fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * loop-delay lead
-* cmp swings about its mean by the inductor voltage, so the current through this network
+* pmos_on swings about its mean by the inductor voltage, so the current through this network
 * into the z cascode is the sensed current's slope times 30 ns, with the sign that takes it
 * from the sensed current. The comparator then decides ahead by about the chain's own delay.
-* R = 200 L / 30 ns = 313 kohm. The 6 pF blocks the mean, so the static trip points do not
-* move, and RC = 2 us is long against a switching period.
-xlead0 cmp lead0 vss sky130_fd_pr__res_high_po w=0.35 l=78.5
+* R = 200 L / 30 ns = 313 kohm. The 6 pF blocks the mean and pmos_on rests low while the
+* switches rest, so the static trip points do not move. RC = 2 us is long against a period.
+xlead0 pmos_on lead0 vss sky130_fd_pr__res_high_po w=0.35 l=78.5
 xlead1 lead0 lead1 vss sky130_fd_pr__res_high_po w=0.35 l=78.5
 xlead2 lead1 lead2 vss sky130_fd_pr__res_high_po w=0.35 l=78.5
 xlead3 lead2 lead3 vss sky130_fd_pr__res_high_po w=0.35 l=78.5

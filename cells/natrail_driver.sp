@@ -1,4 +1,4 @@
-.subckt natrail_driver vin vss en ready cmp zero pg ng active
+.subckt natrail_driver vin vss en ready cmp zero pg ng active pmos_on
 
 * input inverters
 xen_b_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
@@ -72,10 +72,10 @@ xpg_1n pg_1 p_drive_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 xpg_1p pg_1 p_drive_b vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2
 xpg_2n pg_2 pg_1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=3
 xpg_2p pg_2 pg_1 vin vin sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=6
-xpg_3n pg_3 pg_2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=14
-xpg_3p pg_3 pg_2 vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=28
-xpg_4n pg pg_3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=43
-xpg_4p pg pg_3 vin vin sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=85
+xpg_3n pmos_on pg_2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=14
+xpg_3p pmos_on pg_2 vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=28
+xpg_4n pg pmos_on vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=43
+xpg_4p pg pmos_on vin vin sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=85
 
 * ng buffer, taper 3.4 into 0.4 pF
 xng_1n ng_1 n_drive_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15

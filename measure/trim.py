@@ -14,7 +14,7 @@ READING = {"vdd": 1.8, "iload": 7.5e-3, "temp": 27}
 HELD = [{"vdd": vdd, "iload": iload, "temp": temp}
         for vdd, iload, temp in itertools.product((1.65, 1.95), (0.0, 15e-3), (-40, 105))]
 # a loaded run needs the inductor to ramp to the load before the mean is taken
-LOADED_STOP, IDLE_STOP, AVERAGE = 5e-6, 2e-6, 1.5e-6
+LOADED_STOP, IDLE_STOP, AVERAGE = 4e-6, 2e-6, 1.5e-6
 
 
 def code_for(reading):
@@ -43,6 +43,7 @@ iload vout 0 {{iload}}
 set num_threads=1
 save v(vout)
 tran 1n {stop:g}
+rusage time
 meas tran vout_mean avg v(vout) from={stop - AVERAGE:g} to={stop:g}
 .endc
 .end
