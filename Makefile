@@ -3,7 +3,7 @@ VENV := build/venv
 SIGNOFF := signoff
 CONFIG := signoff/natrail.toml
 
-.PHONY: all venv tables sizes typical test pytest signoff shutdown clean
+.PHONY: all venv tables sizes typical test pytest signoff shutdown plots clean
 
 all: test
 
@@ -35,6 +35,10 @@ test: pytest signoff
 # en falling at 15 mA and right after the step back, at tt
 shutdown: venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim $(CONFIG) shutdown --corner tt --at shutdown_case=0,1 --out build/shutdown
+
+# plots for the datasheet, from the last sign-off run
+plots: venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 tools/plot_waves.py --run build/signoff/natrail --out doc/plots
 
 clean:
 	rm -rf build

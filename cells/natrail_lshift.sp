@@ -6,10 +6,10 @@ xsource vin pbias gn vin sky130_fd_pr__pfet_01v8 w=8 l=2 mult=30 m=30
 xsink gp nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 mult=30 m=30
 
 * translinear followers
-* each is 40 output units wide, so 150 uA here gives about 0.4 mA of class-AB quiescent
+* each is 26 output units wide, so 150 uA here gives about 0.6 mA of class-AB quiescent
 * in the output stage. The lvt follower's well sits on its source, as the output's does.
-xup vss in gn gn sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 mult=40 m=40
-xdown vin in gp vss sky130_fd_pr__nfet_03v3_nvt w=55 l=0.9 mult=40 m=40
+xup vss in gn gn sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 mult=26 m=26
+xdown vin in gp vss sky130_fd_pr__nfet_03v3_nvt w=55 l=0.9 mult=26 m=26
 
 * shutdown clamps
 xinvert_p activeb active vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15

@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Sizes of natrail_ota from the gm/ID tables.
-
-pfet_01v8_lvt is not in the default sweep, so point NATRAIL_TABLES at tables that hold it.
-"""
+"""Sizes of natrail_ota from the gm/ID tables."""
 import math
 import sys
 
@@ -42,11 +39,6 @@ def at_current(corner, device, size, current):
 
 
 def main():
-    try:
-        Device("tt", "pfet_01v8_lvt", PAIR[1])
-    except KeyError:
-        sys.exit("no pfet_01v8_lvt table: add it to the sweep and set NATRAIL_TABLES")
-
     side = TAIL_UNITS * UNIT_CURRENT / 2
     output = OUTPUT_UNITS * UNIT_CURRENT
     print(f"current: tail {TAIL_UNITS} units, output {OUTPUT_UNITS} units, {1e6 * (2 * side + output):.0f} uA")

@@ -1,0 +1,89 @@
+natrail datasheet
+=================
+
+Design
+------
+
+natrail regulates a 1.1 V rail with two paths in parallel. The linear path is a PMOS-input Miller OTA, a level shifter and a class-AB source-follower output, closed through a resistive divider to a 0.6 V reference. The switching path is a power PMOS and NMOS driving an off-chip 47 uH inductor (3 ohm) from the same rail. A 200:1 replica of the output stage, held at the output voltage by a current conveyor, senses the linear stage's current, and a hysteretic current comparator turns the power PMOS on when that current rises through the upper window edge and off when it falls through the lower edge. The inductor then carries the load's DC current, and the linear stage only supplies the triangular difference, which keeps the ripple low and the efficiency high.
+
+The output stage is a native nfet_03v3_nvt high side (200 units of 55 um by 0.9 um) and a pfet_01v8_lvt low side (200 units of 30 um by 0.5 um) with its well on vout. The native keeps its gate below vin - 0.15 V while sourcing 15 mA at ss and -40 C, and the lvt low side can sink the whole inductor current on the step back with its gate above vss. The replica is one unit of each, drawn as one more instance.
+
+The level shifter drives gn and gp from the OTA output through two followers of 40 output units each, a pfet_01v8_lvt up to gn and a native down to gp, each carrying 150 uA. The translinear loop through the followers and the output devices sets about 0.4 mA of class-AB quiescent current, and the followers' conductance keeps the gn and gp poles near 80 MHz.
+
+The conveyor holds x on vout with a cascoded nfet error amplifier, an lvt level-shifting follower, and three matched cascoded sinks for x, y and z. Each side carries a standing bias of 5 uA from pbias, so x can sink and source, and a matched source subtracts the bias from z. The comparator is a cross-coupled pfet_01v8_lvt decision pair whose cross devices are twice the diode devices, which sets its trips at twice and half the reference current (VLSI Hybrid DC-DC Regulator, Section II.D, Eq. 3 and 4). A differential gain stage and an inverter give cmp.
+
+The chain from the replica to the switch takes about 26 ns at tt. A lead network of 313 kohm and 6.4 pF from the driver's PMOS-on node into the z cascode subtracts the sensed current's slope times 30 ns, because that node's swing about its mean is the inductor voltage. The capacitor blocks the mean, and the node rests low while the switches rest, so the static trip points do not move. Without the lead, range 0 switched at 2.6 MHz with the linear current swinging from -0.4 to 4.1 mA.
+
+The zero-current detector is a common-gate comparator on sw while the NMOS conducts. The driver latches its decision until the next PMOS-on, so at light load the converter rests and the linear stage is the regulator. The driver has 1.2 to 2 ns of dead time in both directions, and tapered buffers of four stages to pg and three to ng.
+
+The divider is a 100 kohm res_high_po string with 16 taps of 0.5% of vout, selected by a four-level nfet tree mux. Code 8 gives 1.1 V. Its feed-forward and shunt capacitors cancel the divider pole and set the loop's crossover near 22 MHz. natrail_cout is 10 pF of cap_mim_m3_1, and natrail_power carries 100 pF of cap_mim_m3_1 across vin and vss as local decoupling.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - vin
+     - supply
+     - 1.65 to 1.95 V
+   * - vss
+     - ground
+     - substrate and every NMOS source
+   * - vout
+     - inout
+     - 1.1 V rail, inductor return and load
+   * - sw
+     - output
+     - switching node to the off-chip inductor
+   * - vref
+     - input
+     - 0.6 V reference, one gate
+   * - iref
+     - input
+     - 5 uA sourced into the pin
+   * - en
+     - input
+     - 1 runs the regulator, 0 shuts it down
+   * - range
+     - input
+     - 0 sets a 0.5 to 2 mA window, 1 sets 0.25 to 1 mA
+   * - trim0 to trim3
+     - input
+     - divider tap, 0.5% of vout a step, code 8 at reset
+
+Logic inputs swing from vss to vin.
+
+Operation
+---------
+
+At 15 mA the converter switches at about 6 MHz in range 0 and 9 MHz in range 1 at tt and 1.8 V, and the inductor carries 92% and 96% of the load. The product of window and frequency is fixed by the inductor (An Efficient CMOS LDO-Assisted DC/DC Buck Regulator, Section II, Eq. 3 to 5), so the narrower window of range 1 switches faster.
+
+Below about 2 mA of load the zero-current detector holds the NMOS off once the inductor current has fallen to 1 to 3 mA, and the converter rests between bursts.
+
+At en rising, natrail_bias starts first and the driver is released once ready rises. At en falling the PMOS opens at once, the NMOS freewheels until the zero-current detector latches, and active keeps the bias, the linear stage and the detector on for 0.35 us more before the bias turns off.
+
+The loop is stable with 0 to 20 pF of pad, board and load capacitance on vout outside the IP. Every bench places 20 pF there, and the loop bench runs with 0 and 20 pF and reports the lower margin.
+
+Production trim
+---------------
+
+Read the mean output at 1.8 V, 7.5 mA and 27 C with the reset code 8. The code is then 8 - round((reading / 1.1 - 1) / 0.005), held within 0 to 15, and it is kept for every supply, load and temperature. measure/trim.py does the same on the transistors, and prints the reading, the error before trim and the code.
+
+Shutdown
+--------
+
+SHUTDOWN_RESULTS
+
+Run time
+--------
+
+CPU_TIMES
+
+Known limits
+------------
+
+The ripple row is not met at the schematic: 23 to 29 mV against 20 mV. Most of it is a dip of about 15 mV as the linear current turns at the bottom of its window, where the class-AB stage is weakest, and the rest is the 500 MHz ring of the vin bond wire with the on-chip decoupling. doc/failures.rst keeps the other failures met in the first cut. The core is not drawn, so the rows judged on the extracted core are held to the schematic and stay open. The behavioural model, the configuration register natrail_ctrl and its flow are not built yet. signoff/pending lists each open item with its reason.
