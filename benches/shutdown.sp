@@ -8,10 +8,8 @@ xdut vin_die 0 vout sw vref iref en range trim0 trim1 trim2 trim3 natrail
 
 * case 0 opens en at 15 mA. Case 1 steps the load back to zero at 5 us and opens en 0.2 us later,
 * with most of the load current still in the inductor.
-.param en_fall={5u + 0.2u*shutdown_case}
-.param load_back={5u + 10u*(1 - shutdown_case)}
-ven en_source 0 pwl(0 {vdd} {en_fall} {vdd} {en_fall + 1n} 0)
-bload vout 0 i=15m*min(max(v(vout),0)/0.9,1)*(time < load_back ? 1 : (time > load_back + 100n ? 0 : 1 - (time - load_back)/100n))
+ven en_source 0 pwl(0 {vdd} {5u + 0.2u*shutdown_case} {vdd} {5.001u + 0.2u*shutdown_case} 0)
+bload vout 0 i=15m*min(max(v(vout),0)/0.9,1)*min(max((15.1u - 10u*shutdown_case - time)/100n,0),1)
 
 .ic v(xdut.xcore.stage)={vdd} v(xdut.xdriver.hold)={vdd} v(xdut.xdriver.hold_b)=0
 

@@ -8,7 +8,7 @@ natrail regulates a 1.1 V rail with two paths in parallel. The linear path is a 
 
 The output stage is a native nfet_03v3_nvt high side (200 units of 55 um by 0.9 um) and a pfet_01v8_lvt low side (200 units of 30 um by 0.5 um) with its well on vout. The native keeps its gate below vin - 0.15 V while sourcing 15 mA at ss and -40 C, and the lvt low side can sink the whole inductor current on the step back with its gate above vss. The replica is one unit of each, drawn as one more instance.
 
-The level shifter drives gn and gp from the OTA output through two followers of 40 output units each, a pfet_01v8_lvt up to gn and a native down to gp, each carrying 150 uA. The translinear loop through the followers and the output devices sets about 0.4 mA of class-AB quiescent current, and the followers' conductance keeps the gn and gp poles near 80 MHz.
+The level shifter drives gn and gp from the OTA output through two followers of 26 output units each, a pfet_01v8_lvt up to gn and a native down to gp, each carrying 150 uA. The translinear loop through the followers and the output devices sets about 0.6 mA of class-AB quiescent current, and the followers' conductance keeps the gn and gp poles near 80 MHz.
 
 The conveyor holds x on vout with a cascoded nfet error amplifier, an lvt level-shifting follower, and three matched cascoded sinks for x, y and z. Each side carries a standing bias of 5 uA from pbias, so x can sink and source, and a matched source subtracts the bias from z. The comparator is a cross-coupled pfet_01v8_lvt decision pair whose cross devices are twice the diode devices, which sets its trips at twice and half the reference current (VLSI Hybrid DC-DC Regulator, Section II.D, Eq. 3 and 4). A differential gain stage and an inverter give cmp.
 
@@ -16,7 +16,7 @@ The chain from the replica to the switch takes about 26 ns at tt. A lead network
 
 The zero-current detector is a common-gate comparator on sw while the NMOS conducts. The driver latches its decision until the next PMOS-on, so at light load the converter rests and the linear stage is the regulator. The driver has 1.2 to 2 ns of dead time in both directions, and tapered buffers of four stages to pg and three to ng.
 
-The divider is a 100 kohm res_high_po string with 16 taps of 0.5% of vout, selected by a four-level nfet tree mux. Code 8 gives 1.1 V. Its feed-forward and shunt capacitors cancel the divider pole and set the loop's crossover near 22 MHz. natrail_cout is 10 pF of cap_mim_m3_1, and natrail_power carries 100 pF of cap_mim_m3_1 across vin and vss as local decoupling.
+The divider is a 100 kohm res_high_po string with 16 taps of 0.5% of vout, selected by a four-level nfet tree mux. Code 8 gives 1.1 V. Its feed-forward and shunt capacitors cancel the divider pole and set the loop's crossover near 22 MHz. natrail_cout is 10 pF of cap_mim_m3_1. natrail_power carries 100 pF of cap_mim_m3_1 across vin and vss as local decoupling, and 300 pF more through 2 ohm of res_generic_po, which damps the ring of the decoupling with the vin bond wire.
 
 Ports
 -----
@@ -60,7 +60,7 @@ Logic inputs swing from vss to vin.
 Operation
 ---------
 
-At 15 mA the converter switches at about 6 MHz in range 0 and 9 MHz in range 1 at tt and 1.8 V, and the inductor carries 92% and 96% of the load. The product of window and frequency is fixed by the inductor (An Efficient CMOS LDO-Assisted DC/DC Buck Regulator, Section II, Eq. 3 to 5), so the narrower window of range 1 switches faster.
+At 15 mA, tt and 1.8 V the converter switches at 5.8 MHz in range 0 and 8.8 MHz in range 1, and the inductor carries 92% and 96% of the load (efficiency bench). The product of window and frequency is fixed by the inductor (An Efficient CMOS LDO-Assisted DC/DC Buck Regulator, Section II, Eq. 3 to 5), so the narrower window of range 1 switches faster.
 
 Below about 2 mA of load the zero-current detector holds the NMOS off once the inductor current has fallen to 1 to 3 mA, and the converter rests between bursts.
 
@@ -76,7 +76,26 @@ Read the mean output at 1.8 V, 7.5 mA and 27 C with the reset code 8. The code i
 Shutdown
 --------
 
-SHUTDOWN_RESULTS
+make shutdown runs the shutdown bench at tt, 1.8 V and range 0, from the schematic. Case 0 opens en at 5 us at 15 mA. Case 1 steps the load back to zero at 5 us and opens en 0.2 us later. The limits are those of the design review's R5: vout within 1.1 V +/- 10% and sw within -0.8 V and vin + 0.8 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - inductor current at en falling
+     - highest vout
+     - sw range
+     - active falls after en
+   * - 0
+     - 14.0 mA
+     - 1.107 V
+     - -0.74 to 2.23 V
+     - 0.79 us
+   * - 1
+     - 9.1 mA
+     - 1.154 V
+     - -0.74 to 2.24 V
+     - 0.59 us
 
 Run time
 --------
@@ -86,4 +105,4 @@ CPU_TIMES
 Known limits
 ------------
 
-The ripple row is not met at the schematic: 23 to 29 mV against 20 mV. Most of it is a dip of about 15 mV as the linear current turns at the bottom of its window, where the class-AB stage is weakest, and the rest is the 500 MHz ring of the vin bond wire with the on-chip decoupling. doc/failures.rst keeps the other failures met in the first cut. The core is not drawn, so the rows judged on the extracted core are held to the schematic and stay open. The behavioural model, the configuration register natrail_ctrl and its flow are not built yet. signoff/pending lists each open item with its reason.
+The core is not drawn, so the rows that the specification judges on the extracted core (ripple, deviation and trip points) are held to the schematic. The trip rows miss in some mismatch samples, because the conveyor pair and the decision pair are sized for speed rather than for the mismatch budget. The behavioural model, the configuration register natrail_ctrl and its flow are not built yet. signoff/pending lists each open item with its reason, and doc/failures.rst keeps the failures met in the first cut.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second review of the plan and the specification followed. Each serious finding has a test or run that covers it. The table keeps the failing case, its severity, the fix and where the fix is checked. Status reports what the schematic shows at the typical corner today.
+The plan was reviewed before any design work, and a second review of the plan and the specification followed. Each serious finding has a test or run that covers it. The table keeps the failing case, its severity, the fix and where the fix is checked.
 
 Findings of the first review
 ----------------------------
@@ -23,7 +23,7 @@ Findings of the first review
    * - R2
      - Zero load with a large output capacitor. The output pole near 26 MHz and the gn and divider poles leave 18 to 43 degrees of phase margin.
      - serious
-     - 10 pF on chip plus 20 pF allowed for pad, board and load, a class-AB quiescent of about 0.4 mA, followers of 150 uA on gn and gp, and a divider whose feed-forward capacitor cancels its pole.
+     - 10 pF on chip plus 20 pF allowed for pad, board and load, a class-AB quiescent of about 0.6 mA, followers of 150 uA on gn and gp, and a divider whose feed-forward capacitor cancels its pole.
      - phase_margin row at 0 and 15 mA, each run with 0 and 20 pF of external capacitance.
    * - R3
      - Lower trip point of range 1 at ss_cold with small replica units. Sigma of 13 to 18% puts the worst of 20 samples near the 30% limit.
@@ -39,7 +39,7 @@ Findings of the first review
      - en falls right after the step back with 14 mA in the inductor. Both switches open and the output capacitor charges to several volts. At en rising the driver runs before the comparator is biased.
      - serious
      - At en falling the PMOS opens at once, the NMOS stays under the zero-current detector, and active keeps the bias on until 0.35 us after the detector has latched. The driver waits for ready.
-     - make shutdown, recorded below; startup row.
+     - make shutdown, recorded in the datasheet; startup row.
    * - R6
      - Inductor return current through metal shared with the y tap shifts the lower trip of range 1 by 14%.
      - serious
@@ -80,16 +80,16 @@ Cases of the second review
    * - S1
      - en falls with 1 to 3 mA left in the inductor after the detector trips. With the bias off, that current charges vout through the NMOS body diode.
      - active stays high for at least 0.2 us after en is low and the zero-current latch is set.
-     - make shutdown, recorded below.
+     - make shutdown, recorded in the datasheet.
    * - S2
      - The trip budget left out the mismatch of the conveyor's standing bias and the subtracting leg.
      - The x source and the subtracting source are one matched pair of four unit areas each. Both terms now stand in the trip budget of the datasheet.
-     - trip rows with 20 samples. Open, listed in signoff/pending until the extracted core is judged.
+     - trip rows with 20 samples at every corner. Open: some samples miss, and the rows are listed in signoff/pending.
    * - S3
      - Pad, board and load capacitance on vout lowers the output pole and takes the phase margin below 45 degrees.
      - 20 pF is allowed outside the IP. natrail_cout is 10 pF, and the loop, ripple and step benches carry the 20 pF.
      - loop bench at 0 and 20 pF of external capacitance, which prints the lower margin.
    * - S4
      - Range 1 switches near 7 MHz, not 12 MHz, because the loop delay widens the window. No row shows it.
-     - Not fixed yet. The efficiency and ripple benches print the switching frequency of each range at transistor level.
-     - project rows on the switching frequency of each range. Open, listed in signoff/pending.
+     - A lead from the driver's PMOS-on node into the z cascode subtracts 30 ns of the sensed current's slope. The static trip points do not move, since the lead blocks its mean and rests while the switches rest.
+     - the project's rows switching_frequency_range0 (4.2 to 7.8 MHz) and switching_frequency_range1 (8.4 to 15.6 MHz) on the efficiency bench at every corner.

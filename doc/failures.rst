@@ -13,15 +13,15 @@ vref + VSG + the tail's saturation voltage exceeds 1.65 V at ss and -40 C with p
 
 Class-AB quiescent above budget
 -------------------------------
-The level shifter's followers must carry 150 uA to put the gn and gp poles near 4 mS over 8 pF, and translinear matching then needs them 200 output units wide to set 0.15 mA in the output stage. At 40 units the quiescent is about 0.4 mA. The extra 0.25 mA costs about 0.5 mW at full load and stays inside the zero-load current limit. A fix is a follower of fewer units with its own small translinear bias loop.
+The level shifter's followers must carry 150 uA to put the gn and gp poles near 4 mS over 8 pF, and translinear matching then needs them 200 output units wide to set 0.15 mA in the output stage. At 40 units the quiescent was about 0.4 mA. The ripple then missed its row at every corner (23 to 29 mV), because the linear stage is weakest where its current turns at the bottom of the window. The followers are now 26 units wide, which sets about 0.6 mA and brings the ripple to 14 to 19 mV. The zero-load input current rises to 1.06 mA at tt, and the efficiency at ff_hot falls to about 80%. A fix that keeps both is a follower of fewer units with its own small translinear bias loop.
 
 Phase margin with load capacitance
 ----------------------------------
-With 20 pF on chip and 20 pF of pad, board and load, the zero-load phase margin was 39.6 degrees at a 25 MHz crossover. natrail_cout was cut to 10 pF and the divider's shunt capacitor was raised so that its high-frequency ratio sits about 10% below the string's, which lowers the crossover to 21.7 MHz at tt and 19.7 MHz at ff_hot, under the 22 MHz budget. The ripple is then checked directly by the ripple bench and Z_out by the loop bench, not through the crossover budget.
+With 20 pF on chip and 20 pF of pad, board and load, the zero-load phase margin was 39.6 degrees at a 25 MHz crossover. natrail_cout was cut to 10 pF and the divider's shunt capacitor was raised so that its high-frequency ratio sits about 10% below the string's, which lowers the crossover to 21.6 MHz at tt and 20.0 MHz at ff_hot, under the 22 MHz budget. The ripple is then checked directly by the ripple bench and Z_out by the loop bench, not through the crossover budget.
 
 Supply bounce on vout
 ---------------------
-Without decoupling on vin, each PMOS edge rings the die supply through the 1 nH bond wire and put 70 mV spikes on vout. natrail_power now carries 100 pF of cap_mim_m3_1 across vin and vss. The ring remains near 500 MHz at about 0.1 V and still shows on vout as about 8 mV. Damping the decoupling with a series resistance of about 3 ohm, or more capacitance, is the next step.
+Without decoupling on vin, each PMOS edge rings the die supply through the 1 nH bond wire and put 70 mV spikes on vout. 100 pF of cap_mim_m3_1 across vin and vss in natrail_power removed the spikes but left a ring near 500 MHz of about 0.1 V, which still added about 9 mV to the ripple at ff_hot. A further 300 pF through 2 ohm of res_generic_po, close to the ring's own impedance, damps it.
 
 Conveyor offset across corners
 ------------------------------
@@ -33,7 +33,15 @@ The first error-amplifier conveyor rang, because the follower's node and the x n
 
 Chain delay
 -----------
-The first comparator took 42 to 89 ns to decide, against a 9 ns budget. Its decision nodes swing from near vin to the diode voltage with only the overdrive current, into about 0.3 pF, and the first conveyor took about 20 ns to settle. Range 0 then switched at 2.6 MHz with the linear current swinging from -0.4 to 4.1 mA. The decision devices were cut to 2 um by 2 um, which brings the delay to about 26 ns. The remainder is taken out by a lead: cmp's swing about its mean is proportional to the inductor voltage, so a 313 kohm and 6 pF network from cmp into the z cascode subtracts 30 ns of the sensed current's slope. Range 0 now switches at 5.9 MHz with the linear current between 0.45 and 1.94 mA, and range 1 at 9.3 MHz.
+The first comparator took 42 to 89 ns to decide, against a 9 ns budget. Its decision nodes swing from near vin to the diode voltage with only the overdrive current, into about 0.3 pF, and the first conveyor took about 20 ns to settle. Range 0 then switched at 2.6 MHz with the linear current swinging from -0.4 to 4.1 mA. The decision devices were cut to 2 um by 2 um, which brings the delay to about 26 ns. The remainder is taken out by a lead: the PMOS-on node's swing about its mean is proportional to the inductor voltage, so a 313 kohm and 6.4 pF network from it into the z cascode subtracts 30 ns of the sensed current's slope. Range 0 now switches at 5.8 MHz at tt with the linear current between 0.45 and 1.9 mA, and range 1 at 8.8 MHz.
+
+Lead injected at x
+------------------
+The lead was first injected at x. Its 6 uA steps were faster than the conveyor's loop, so x left vout by up to 40 mV at each edge, and the replica's own current swung by far more than the lead. It is now injected at the source of the z cascode, after the conveyor.
+
+Lead made the static trips chatter
+----------------------------------
+The lead was then driven from cmp. In the trip bench, where nothing switches, each flip of cmp injected a 6 uA step that undid the flip, so the comparator ran as a relaxation oscillator between the trips. The lead now comes from the driver's PMOS-on node, which moves only when the power PMOS does and rests low while the switches rest.
 
 Hysteresis shrinks at ff_hot
 ----------------------------
