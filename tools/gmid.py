@@ -6,6 +6,14 @@ import numpy as np
 
 TABLE_DIR = os.environ.get("NATRAIL_TABLES", "build/tables")
 
+# bias units that every block mirrors, as (w, l) in um at 5 uA
+UNIT_CURRENT = 5e-6
+NFET_UNIT = (3.0, 2.0)
+PFET_UNIT = (8.0, 2.0)
+
+# threshold mismatch of one device in V um, from the kit's models
+MISMATCH = {"nfet_01v8": 3.356e-3, "pfet_01v8": 5.856e-3, "pfet_01v8_lvt": 10.89e-3, "nfet_03v3_nvt": 6.0e-3 * 1.37}
+
 
 class Device:
     def __init__(self, corner, device, length, vsb=0.0):

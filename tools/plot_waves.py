@@ -12,6 +12,15 @@ import numpy as np  # noqa: E402
 from measure.waves import read  # noqa: E402
 
 
+def finish(figure, axes, title, out):
+    axes[-1].set_xlabel("time (us)")
+    axes[0].set_title(title, fontsize=9)
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
 def switching(path, out, start, stop, title):
     waves = read(path, ["v(vout)", "v(sw)", "i(linductor)", "@iload[current]"])
     time = waves["scale"]
@@ -26,12 +35,7 @@ def switching(path, out, start, stop, title):
     axes[1].legend(loc="center right", fontsize=8)
     axes[2].plot(micro, waves["v(sw)"][keep], linewidth=0.8)
     axes[2].set_ylabel("sw (V)")
-    axes[2].set_xlabel("time (us)")
-    axes[0].set_title(title, fontsize=9)
-    for axis in axes:
-        axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out, dpi=80)
+    finish(figure, axes, title, out)
 
 
 def step(path, out, title):
@@ -42,12 +46,7 @@ def step(path, out, title):
     axes[0].set_ylabel("vout (V)")
     axes[1].plot(micro, 1e3 * waves["@iload[current]"], linewidth=0.8)
     axes[1].set_ylabel("load (mA)")
-    axes[1].set_xlabel("time (us)")
-    axes[0].set_title(title, fontsize=9)
-    for axis in axes:
-        axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out, dpi=80)
+    finish(figure, axes, title, out)
 
 
 def main():

@@ -6,14 +6,10 @@ import sys
 import numpy as np
 
 sys.path.insert(0, "tools")
-from gmid import Device  # noqa: E402
+from gmid import MISMATCH, NFET_UNIT, PFET_UNIT, UNIT_CURRENT, Device  # noqa: E402
 
-UNIT_CURRENT = 5e-6
-NFET_UNIT = (3.0, 2.0)
-PFET_UNIT = (8.0, 2.0)
-# kit mismatch coefficients in V um
-NFET_AVT = 3.356e-3
-PFET_AVT = 5.856e-3
+NFET_AVT = MISMATCH["nfet_01v8"]
+PFET_AVT = MISMATCH["pfet_01v8"]
 STRING = 4
 DIODE_STRINGS = 4
 LEG_STRINGS = 2

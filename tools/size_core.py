@@ -9,9 +9,6 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import gmid  # noqa: E402
 
-# per-device threshold mismatch in mV um, from the kit's models
-MISMATCH = {"nfet_01v8": 3.356, "pfet_01v8": 5.856, "pfet_01v8_lvt": 10.89, "nfet_03v3_nvt": 6.0 * 1.37}
-
 CORNERS = {"tt": ("tt", 1.8), "ss_cold": ("ss", 1.65), "ff_hot": ("ff", 1.95)}
 VOUT = 1.1
 BIAS = 5e-6
@@ -34,7 +31,7 @@ def at_current(device, current, width):
 
 
 def sigma_vt(name, width, length, count=1):
-    return MISMATCH[name] * 1e-3 / math.sqrt(width * length * count)
+    return gmid.MISMATCH[name] / math.sqrt(width * length * count)
 
 
 def replica():

@@ -6,15 +6,13 @@ import sys
 import numpy as np
 
 sys.path.insert(0, "tools")
-from gmid import Device  # noqa: E402
+from gmid import MISMATCH, UNIT_CURRENT, Device  # noqa: E402
 
-UNIT_CURRENT = 5e-6
 TAIL_UNITS = 3
 OUTPUT_UNITS = 9
 VREF = 0.6
-# kit mismatch coefficients in V um
-NFET_AVT = 3.356e-3
-LVT_AVT = 10.89e-3
+NFET_AVT = MISMATCH["nfet_01v8"]
+LVT_AVT = MISMATCH["pfet_01v8_lvt"]
 OFFSET_3SIGMA = 10e-3
 PAIR = (50.0, 1.0)
 LOAD = (8.0, 2.0)
