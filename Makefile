@@ -3,7 +3,7 @@ VENV := build/venv
 SIGNOFF := signoff
 CONFIG := signoff/natrail.toml
 
-.PHONY: all venv tables sizes typical test pytest signoff shutdown plots clean
+.PHONY: all venv tables sizes typical test pytest signoff shutdown delay plots clean
 
 all: test
 
@@ -35,6 +35,10 @@ test: pytest signoff
 # en falling at 15 mA and right after the step back, at tt
 shutdown: venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim $(CONFIG) shutdown --corner tt --at shutdown_case=0,1 --out build/shutdown
+
+# the sensing chain's own delay, with the lead out, in both ranges at every corner
+delay: venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim $(CONFIG) delay --corner tt,ss_cold,ff_hot --at range_sel=0,1 --out build/delay
 
 # plots for the datasheet, from the last sign-off run
 plots: venv
