@@ -33,8 +33,8 @@ Findings of the first review
    * - R4
      - A conveyor with no standing bias cuts off its x input each cycle, the chain takes about 40 ns and the frequency falls to 3 to 5 MHz.
      - serious
-     - A standing bias of 5 uA on each side of the conveyor, subtracted from z by a matched leg. Trip points come from a static two-way sweep.
-     - trip bench as a two-way DC sweep; the system bench prints the chain delay and the switching frequency.
+     - A standing bias of 5 uA on each side of the conveyor, subtracted from z by a matched leg. Trip points come from a static two-way ramp. The chain still takes 27 to 41 ns at tt, so a lead network subtracts 30 ns of the sensed current's slope.
+     - trip bench as a slow two-way ramp; make delay prints the chain's own delay; the system bench prints the switching frequency and the delay left after the lead.
    * - R5
      - en falls right after the step back with 14 mA in the inductor. Both switches open and the output capacitor charges to several volts. At en rising the driver runs before the comparator is biased.
      - serious
@@ -49,7 +49,7 @@ Findings of the first review
      - The delay budget omitted the output node's own lag.
      - minor
      - Included.
-     - chain delay printed by the system bench.
+     - make delay, with the output capacitor and 20 pF outside in place.
    * - R8
      - An initial inductor current needs uic, which skips the operating point.
      - minor
