@@ -50,3 +50,11 @@ Decision devices of L = 1 um put the trips of range 0 at 0.73 and 1.33 of the wi
 Zero-current detector decides late
 ----------------------------------
 The detector's decision node charges at about 0.1 uA per mV of overdrive, so it decides about 115 ns after its static trip on the 23 mA/us freewheel slope. The static trip is set at 4.7 mA so that the real trip lands at 2.0 to 2.3 mA over the corners. The lag depends on vout over L, so another inductor moves the trip. A second gain stage, or more current in the sense branch, would remove the dependence.
+
+Long runs
+---------
+The plan budgets 10 s for a trip run and 2.5 minutes for a trim run. A trip run takes 27 s, because its load ramps at 0.05 mA/us through 122 us so that a chain delay of up to 50 ns moves a trip by under 1%. A trim run takes 4.7 minutes, because each of its nine conditions is a whole-circuit run and a loaded one needs 4 us for the inductor to ramp and the mean to settle. The whole sign-off still takes 24.5 minutes on 8 cores. A shorter trip run needs a faster chain, and a shorter trim run could take its zero-load conditions from 1 us.
+
+Range 1 switches below its row at ss_cold
+-----------------------------------------
+The lead offsets a fixed 30 ns, but the chain takes 27 to 32 ns in range 0 and 38 to 41 ns in range 1 at tt, and up to 50 ns in range 1 at ss_cold. Range 1 then switches at 8.3 MHz at ss_cold against the project's row of 8.4 MHz. A lead of 33 ns gave 9.3 MHz there, but put range 0 at ff_hot at 8.3 MHz, above its 7.8 MHz, so the lead stays at 30 ns. A lead whose resistance is switched by range would serve both.

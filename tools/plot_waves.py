@@ -2,6 +2,7 @@
 """Draw the datasheet's plots from the waveform files of a sign-off run."""
 import argparse
 import os
+import sys
 
 import matplotlib
 
@@ -9,6 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure.waves import read  # noqa: E402
 
 

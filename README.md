@@ -20,20 +20,20 @@ Below the lower trip the converter rests and the linear stage supplies the load.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from one `signoff run signoff/natrail.toml` of this tree, and names its bench and corner. The worst value over the corners tt, ss_cold and ff_hot is given unless a corner is named.
+Every figure below is from the schematic (no block is drawn yet), from one `signoff run signoff/natrail.toml` of this tree, as .ci/run makes it, and names its bench and corner. The worst value over the corners tt, ss_cold and ff_hot is given unless a corner is named.
 
 | figure | limit | value | bench, corner |
 |---|---|---|---|
-| mean vout at 15 mA, reset code | 1.078 to 1.122 V | RESULT_FUNCTION | system, all |
-| mean vout after trim, 8 held conditions, 5 mismatch samples | 1.078 to 1.122 V | RESULT_TRIM | trim, all |
-| ripple at 15 mA | 20 mV | RESULT_RIPPLE | ripple, all (unmet) |
-| deviation on the 0 to 15 mA step and back | 120 mV | RESULT_STEP | step, all |
-| trip points over window, 20 mismatch samples | 0.7 to 1.3 | RESULT_TRIP | trip, all |
-| phase margin at 0 and 15 mA, 0 and 20 pF outside | 45 deg | RESULT_PM | loop, all |
-| start-up to within 2% | 20 us | RESULT_STARTUP | startup, all |
-| efficiency at 15 mA, 1.8 V | 70% | RESULT_EFFICIENCY | efficiency, all |
-| zero-load input current | 1.5 mA | RESULT_IDLE | idle, tt |
-| switching frequency at 15 mA, 1.8 V | about 6 and 12 MHz | RESULT_FSW | efficiency, all |
+| mean vout at 15 mA, reset code | 1.078 to 1.122 V | 1.102 V at tt, 1.102 to 1.104 V | system, all |
+| mean vout after trim, 8 held conditions, 5 mismatch samples | 1.078 to 1.122 V | 1.098 to 1.104 V | trim, all |
+| ripple at 15 mA | 20 mV | 14.2 to 18.5 mV | ripple, all |
+| deviation on the 0 to 15 mA step and back | 120 mV | 50.6 mV up, 58.4 mV back | step, all |
+| trip points over window, 20 mismatch samples | 0.7 to 1.3 | 0.61 to 1.58 (23 of 240 outside, unmet) | trip, all |
+| phase margin at 0 and 15 mA, 0 and 20 pF outside | 45 deg | 51.3 deg | loop, all |
+| start-up to within 2% | 20 us | 1.49 us | startup, all |
+| efficiency at 15 mA, 1.8 V | 70% | 79.8% (82.6% at tt) | efficiency, all |
+| zero-load input current | 1.5 mA | 1.06 mA | idle, tt |
+| switching frequency at 15 mA, 1.8 V, range 0 and range 1 | 4.2 to 7.8 and 8.4 to 15.6 MHz (the project's rows) | 5.1 to 6.9 MHz and 8.3 to 9.3 MHz (range 1 unmet at ss_cold) | efficiency, all |
 
 signoff/pending lists every row not met, each with its measured figure, and every part not built yet.
 
@@ -63,4 +63,4 @@ Longer runs are make targets: `make shutdown` (en falling at 15 mA and right aft
 | tools | the gm/ID sweep, the sizing scripts and the plot script |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | pytest tests, with their inputs in tests/cases and the planted fault in tests/faults |
-| doc | datasheet, design review, design failures and plots |
+| doc | datasheet, design review, design failures, and plots drawn by tools/plot_waves.py from a sign-off run (make plots) |
