@@ -36,7 +36,7 @@ test: pytest signoff
 shutdown: venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim $(CONFIG) shutdown --corner tt --at shutdown_case=0,1 --out build/shutdown
 
-# the sensing chain's own delay, with the lead out, in both ranges at every corner
+# the sensing chain's own delay, with the feed-forward out, in both ranges at every corner
 delay: venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim $(CONFIG) delay --corner tt,ss_cold,ff_hot --at range_sel=0,1 --out build/delay
 

@@ -6,7 +6,7 @@ natrail sensing chain delay
 xbias vin_die 0 iref active range pbias nbias icmp ready natrail_bias
 xota vin_die 0 vref fb ota_out pbias natrail_ota
 xlshift vin_die 0 ota_out gn gp pbias nbias active natrail_lshift
-* pmos_on rests low, so the lead is out and the chain's own delay shows
+* pmos_on rests low, so the feed-forward is out and the chain's own delay shows
 xcore vin_die 0 gn gp vout pbias nbias icmp cmp 0 natrail_core
 xdivider vin_die 0 vout fb trim0 trim1 trim2 trim3 natrail_divider
 xcout vout 0 natrail_cout

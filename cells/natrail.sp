@@ -23,7 +23,7 @@ cwire_cmp cmp vss 10f
 cwire_zero zero vss 10f
 cwire_active active vss 20f
 cwire_ready ready vss 10f
-cwire_lead pmos_on vss 20f
+cwire_pmos_on pmos_on vss 20f
 cwire_pg pg vss 30f
 cwire_ng ng vss 30f
 .ends natrail

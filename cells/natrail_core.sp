@@ -94,17 +94,17 @@ xloadfold fold fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 xloadstage stage fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* loop-delay lead
+* delay feed-forward
 * pmos_on swings about its mean by the inductor voltage, so the current through this network
 * into the z cascode is the sensed current's slope times 30 ns, with the sign that takes it
 * from the sensed current. The comparator then decides ahead by about the chain's own delay.
 * R = 200 L / 30 ns = 313 kohm. The 6 pF blocks the mean and pmos_on rests low while the
 * switches rest, so the static trip points do not move. RC = 2 us is long against a period.
-xlead0 pmos_on lead0 vss sky130_fd_pr__res_high_po w=0.35 l=78.5
-xlead1 lead0 lead1 vss sky130_fd_pr__res_high_po w=0.35 l=78.5
-xlead2 lead1 lead2 vss sky130_fd_pr__res_high_po w=0.35 l=78.5
-xlead3 lead2 lead3 vss sky130_fd_pr__res_high_po w=0.35 l=78.5
-xleadblock cascodez lead3 sky130_fd_pr__cap_mim_m3_1 w=57 l=57
+xforward0 pmos_on forward0 vss sky130_fd_pr__res_high_po w=0.35 l=78.5
+xforward1 forward0 forward1 vss sky130_fd_pr__res_high_po w=0.35 l=78.5
+xforward2 forward1 forward2 vss sky130_fd_pr__res_high_po w=0.35 l=78.5
+xforward3 forward2 forward3 vss sky130_fd_pr__res_high_po w=0.35 l=78.5
+xforwardblock cascodez forward3 sky130_fd_pr__cap_mim_m3_1 w=57 l=57
 
 * output inverter
 xinvertp cmp stage vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15

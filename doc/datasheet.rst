@@ -12,7 +12,7 @@ The level shifter drives gn and gp from the OTA output through two followers of 
 
 The conveyor holds x on vout with a cascoded nfet error amplifier, an lvt level-shifting follower, and three matched cascoded sinks for x, y and z. Each side carries a standing bias of 5 uA from pbias, so x can sink and source, and a matched source subtracts the bias from z. The comparator is a cross-coupled pfet_01v8_lvt decision pair whose cross devices are twice the diode devices, which sets its trips at twice and half the reference current (VLSI Hybrid DC-DC Regulator, Section II.D, Eq. 3 and 4). A differential gain stage and an inverter give cmp.
 
-The sensing chain takes 27 ns to decide at the upper edge and 32 ns at the lower edge of range 0 at tt, and 38 and 41 ns in range 1, where its currents are half as large. Over the corners it takes 18 to 50 ns, the longest at the upper edge of range 1 at ss_cold (make delay, schematic). A lead network of 313 kohm and 6.4 pF from the driver's PMOS-on node into the z cascode subtracts the sensed current's slope times 30 ns, because that node's swing about its mean is the inductor voltage. The capacitor blocks the mean, and the node rests low while the switches rest, so the static trip points do not move.
+The sensing chain takes 27 ns to decide at the upper edge and 32 ns at the lower edge of range 0 at tt, and 38 and 41 ns in range 1, where its currents are half as large. Over the corners it takes 18 to 50 ns, the longest at the upper edge of range 1 at ss_cold (make delay, schematic). A feed-forward network of 313 kohm and 6.4 pF from the driver's PMOS-on node into the z cascode subtracts the sensed current's slope times 30 ns, because that node's swing about its mean is the inductor voltage. The capacitor blocks the mean, and the node rests low while the switches rest, so the static trip points do not move.
 
 The zero-current detector is a common-gate comparator on sw while the NMOS conducts. The driver latches its decision until the next PMOS-on, so at light load the converter rests and the linear stage is the regulator. The driver has 1.2 to 2 ns of dead time in both directions, and tapered buffers of four stages to pg and three to ng.
 
@@ -151,4 +151,4 @@ Each whole-circuit run solves its operating point with the comparator held low b
 Known limits
 ------------
 
-Range 1 switches at 8.3 MHz at ss_cold, under the project's row of 8.4 MHz, because its sensing chain takes 36 to 50 ns there and the lead offsets 30 ns. The core is not drawn, so the rows that the specification judges on the extracted core (ripple, deviation and trip points) are held to the schematic. The trip rows miss in some mismatch samples, because the conveyor pair and the decision pair are sized for speed rather than for the mismatch budget. The behavioural model, the configuration register natrail_ctrl and its flow are not built yet. signoff/pending lists each open item with its reason, and doc/failures.rst keeps the failures met in the first cut.
+Range 1 switches at 8.3 MHz at ss_cold, under the project's row of 8.4 MHz, because its sensing chain takes 36 to 50 ns there and the feed-forward offsets 30 ns. The core is not drawn, so the rows that the specification judges on the extracted core (ripple, deviation and trip points) are held to the schematic. The trip rows miss in some mismatch samples, because the conveyor pair and the decision pair are sized for speed rather than for the mismatch budget. The behavioural model, the configuration register natrail_ctrl and its flow are not built yet. signoff/pending lists each open item with its reason, and doc/failures.rst keeps the failures met in the first cut.

@@ -33,8 +33,8 @@ Findings of the first review
    * - R4
      - A conveyor with no standing bias cuts off its x input each cycle, the chain takes about 40 ns and the frequency falls to 3 to 5 MHz.
      - serious
-     - A standing bias of 5 uA on each side of the conveyor, subtracted from z by a matched leg. Trip points come from a static two-way ramp. The chain still takes 27 to 41 ns at tt, so a lead network subtracts 30 ns of the sensed current's slope.
-     - trip bench as a slow two-way ramp; make delay prints the chain's own delay; the system bench prints the switching frequency and the delay left after the lead.
+     - A standing bias of 5 uA on each side of the conveyor, subtracted from z by a matched leg. Trip points come from a static two-way ramp. The chain still takes 27 to 41 ns at tt, so a feed-forward network subtracts 30 ns of the sensed current's slope.
+     - trip bench as a slow two-way ramp; make delay prints the chain's own delay; the system bench prints the switching frequency and the delay left after the feed-forward.
    * - R5
      - en falls right after the step back with 14 mA in the inductor. Both switches open and the output capacitor charges to several volts. At en rising the driver runs before the comparator is biased.
      - serious
@@ -91,5 +91,5 @@ Cases of the second review
      - loop bench at 0 and 20 pF of external capacitance, which prints the lower margin.
    * - S4
      - Range 1 switches near 7 MHz, not 12 MHz, because the loop delay widens the window. No row shows it.
-     - A lead from the driver's PMOS-on node into the z cascode subtracts 30 ns of the sensed current's slope. The static trip points do not move, since the lead blocks its mean and rests while the switches rest.
+     - A feed-forward from the driver's PMOS-on node into the z cascode subtracts 30 ns of the sensed current's slope. The static trip points do not move, since the feed-forward blocks its mean and rests while the switches rest.
      - the project's rows switching_frequency_range0 (4.2 to 7.8 MHz) and switching_frequency_range1 (8.4 to 15.6 MHz) on the efficiency bench at every corner.

@@ -33,15 +33,15 @@ The first error-amplifier conveyor rang, because the follower's node and the x n
 
 Chain delay
 -----------
-The first comparator took 42 to 89 ns to decide, against a 9 ns budget. Its decision nodes swing from near vin to the diode voltage with only the overdrive current, into about 0.3 pF, and the first conveyor took about 20 ns to settle. Range 0 then switched at 2.6 MHz with the linear current swinging from -0.4 to 4.1 mA. The decision devices were cut to 2 um by 2 um, which brings the delay to about 26 ns. The remainder is taken out by a lead: the PMOS-on node's swing about its mean is proportional to the inductor voltage, so a 313 kohm and 6.4 pF network from it into the z cascode subtracts 30 ns of the sensed current's slope. Range 0 now switches at 5.8 MHz at tt with the linear current between 0.45 and 1.9 mA, and range 1 at 8.8 MHz.
+The first comparator took 42 to 89 ns to decide, against a 9 ns budget. Its decision nodes swing from near vin to the diode voltage with only the overdrive current, into about 0.3 pF, and the first conveyor took about 20 ns to settle. Range 0 then switched at 2.6 MHz with the linear current swinging from -0.4 to 4.1 mA. The decision devices were cut to 2 um by 2 um, which brings the delay to about 26 ns. The remainder is taken out by a feed-forward: the PMOS-on node's swing about its mean is proportional to the inductor voltage, so a 313 kohm and 6.4 pF network from it into the z cascode subtracts 30 ns of the sensed current's slope. Range 0 now switches at 5.7 MHz at tt and range 1 at 8.4 MHz (efficiency bench of the sign-off run, schematic).
 
-Lead injected at x
-------------------
-The lead was first injected at x. Its 6 uA steps were faster than the conveyor's loop, so x left vout by up to 40 mV at each edge, and the replica's own current swung by far more than the lead. It is now injected at the source of the z cascode, after the conveyor.
+Feed-forward injected at x
+--------------------------
+The feed-forward was first injected at x. Its 6 uA steps were faster than the conveyor's loop, so x left vout by up to 40 mV at each edge, and the replica's own current swung by far more than the feed-forward. It is now injected at the source of the z cascode, after the conveyor.
 
-Lead made the static trips chatter
-----------------------------------
-The lead was then driven from cmp. In the trip bench, where nothing switches, each flip of cmp injected a 6 uA step that undid the flip, so the comparator ran as a relaxation oscillator between the trips. The lead now comes from the driver's PMOS-on node, which moves only when the power PMOS does and rests low while the switches rest.
+Feed-forward made the static trips chatter
+------------------------------------------
+The feed-forward was then driven from cmp. In the trip bench, where nothing switches, each flip of cmp injected a 6 uA step that undid the flip, so the comparator ran as a relaxation oscillator between the trips. The feed-forward now comes from the driver's PMOS-on node, which moves only when the power PMOS does and rests low while the switches rest.
 
 Hysteresis shrinks at ff_hot
 ----------------------------
@@ -57,4 +57,4 @@ The plan budgets 10 s for a trip run and 2.5 minutes for a trim run. A trip run 
 
 Range 1 switches below its row at ss_cold
 -----------------------------------------
-The lead offsets a fixed 30 ns, but the chain takes 27 to 32 ns in range 0 and 38 to 41 ns in range 1 at tt, and up to 50 ns in range 1 at ss_cold. Range 1 then switches at 8.3 MHz at ss_cold against the project's row of 8.4 MHz. A lead of 33 ns gave 9.3 MHz there, but put range 0 at ff_hot at 8.3 MHz, above its 7.8 MHz, so the lead stays at 30 ns. A lead whose resistance is switched by range would serve both.
+The feed-forward offsets a fixed 30 ns, but the chain takes 27 to 32 ns in range 0 and 38 to 41 ns in range 1 at tt, and up to 50 ns in range 1 at ss_cold. Range 1 then switches at 8.3 MHz at ss_cold against the project's row of 8.4 MHz. A feed-forward of 33 ns gave 9.3 MHz there, but put range 0 at ff_hot at 8.3 MHz, above its 7.8 MHz, so the feed-forward stays at 30 ns. A feed-forward whose resistance is switched by range would serve both.

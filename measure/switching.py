@@ -33,7 +33,7 @@ def turning_points(time, linear, sw, level):
 
 def effective_delays(time, linear, sw, level, high, low):
     """How long the linear current runs past each window edge before the switch turns it, from the
-    overshoot and the slope between turning points. A lead that decides early gives a negative delay."""
+    overshoot and the slope between turning points. A feed-forward that decides early gives a negative delay."""
     rises, peaks, falls, valleys = turning_points(time, linear, sw, level)
     up, down = [], []
     for rise, peak in zip(rises, peaks):

@@ -16,8 +16,8 @@ RATIO = 200
 INDUCTOR = 47e-6
 TRIPS = {0: (10e-6, 2.5e-6), 1: (5e-6, 1.25e-6)}
 QUIESCENT_UNIT = 0.4e-3 / RATIO
-LEAD_DELAY = 30e-9
-LEAD_PERIOD = 2e-6
+FORWARD_DELAY = 30e-9
+FORWARD_PERIOD = 2e-6
 RES_HIGH_PO = (994.9, 963.0)
 MIM_FF_PER_UM2 = 2.0
 
@@ -68,21 +68,21 @@ def decision():
     print(f"  beta ratio sigma {ratio * 100:.1f}% (budget 2.5%), sense node about {node * 1e15:.0f} fF")
 
 
-def lead():
-    print("loop-delay lead")
-    resistance = RATIO * INDUCTOR / LEAD_DELAY
+def feed_forward():
+    print("delay feed-forward")
+    resistance = RATIO * INDUCTOR / FORWARD_DELAY
     length = (resistance / 4 - RES_HIGH_PO[1]) / RES_HIGH_PO[0]
-    capacitance = LEAD_PERIOD / resistance
+    capacitance = FORWARD_PERIOD / resistance
     side = math.sqrt(capacitance * 1e15 / MIM_FF_PER_UM2)
-    print(f"  R = {RATIO} L / {LEAD_DELAY * 1e9:.0f} ns = {resistance / 1e3:.0f} kohm, four res_high_po 0.35 um strips of {length:.1f} um")
-    print(f"  C = {LEAD_PERIOD * 1e6:.0f} us / R = {capacitance * 1e12:.1f} pF, cap_mim_m3_1 {side:.0f} um square")
+    print(f"  R = {RATIO} L / {FORWARD_DELAY * 1e9:.0f} ns = {resistance / 1e3:.0f} kohm, four res_high_po 0.35 um strips of {length:.1f} um")
+    print(f"  C = {FORWARD_PERIOD * 1e6:.0f} us / R = {capacitance * 1e12:.1f} pF, cap_mim_m3_1 {side:.0f} um square")
 
 
 def main():
     replica()
     conveyor()
     decision()
-    lead()
+    feed_forward()
 
 
 if __name__ == "__main__":

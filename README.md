@@ -16,7 +16,7 @@ natrail is a linear-assisted hybrid buck regulator for SKY130. A class-AB linear
                                                    natrail_cout (10 pF) on vout
 ```
 
-Below the lower trip the converter rests and the linear stage supplies the load. Above the upper trip the comparator turns the power PMOS on, the inductor current rises and the linear current falls, until the lower trip turns the PMOS off and the NMOS freewheels. The linear stage supplies or sinks the difference at every instant, so vout is held by the linear loop alone. A lead network in the core subtracts the chain's own delay from the sensed current, so the switching frequency stays near the window's own value. doc/datasheet.rst describes the design, its ports, the trim procedure and the results.
+Below the lower trip the converter rests and the linear stage supplies the load. Above the upper trip the comparator turns the power PMOS on, the inductor current rises and the linear current falls, until the lower trip turns the PMOS off and the NMOS freewheels. The linear stage supplies or sinks the difference at every instant, so vout is held by the linear loop alone. A feed-forward network in the core subtracts the chain's own delay from the sensed current, so the switching frequency stays near the window's own value. doc/datasheet.rst describes the design, its ports, the trim procedure and the results.
 
 ## Results
 
