@@ -6,9 +6,9 @@ Design
 
 natrail regulates a 1.1 V rail with two paths in parallel. The linear path is a PMOS-input Miller OTA, a level shifter and a class-AB source-follower output, closed through a resistive divider to a 0.6 V reference. The switching path is a power PMOS and NMOS driving an off-chip 47 uH inductor (3 ohm) from the same rail. A 200:1 replica of the output stage, held at the output voltage by a current conveyor, senses the linear stage's current, and a hysteretic current comparator turns the power PMOS on when that current rises through the upper window edge and off when it falls through the lower edge. The inductor then carries the load's DC current, and the linear stage only supplies the triangular difference, which keeps the ripple low and the efficiency high.
 
-The output stage is a native nfet_03v3_nvt high side (200 units of 55 um by 0.9 um) and a pfet_01v8_lvt low side (200 units of 30 um by 0.5 um) with its well on vout. The native keeps its gate below vin - 0.15 V while sourcing 15 mA at ss and -40 C, and the lvt low side can sink the whole inductor current on the step back with its gate above vss. The replica is one unit of each, drawn as one more instance.
+The output stage is a native nfet_03v3_nvt high side (200 units of 55 um by 0.9 um) and a pfet_01v8_lvt low side (200 units of 30 um by 0.5 um) with its well on vout. The native's threshold near zero lets it source 15 mA from a 1.65 V input at ss and -40 C, and the lvt low side can sink the whole inductor current on the step back with its gate above vss. The replica is one more instance of each unit.
 
-The level shifter drives gn and gp from the OTA output through two followers of 26 output units each, a pfet_01v8_lvt up to gn and a native down to gp, each carrying 150 uA. The translinear loop through the followers and the output devices sets about 0.6 mA of class-AB quiescent current, and the followers' conductance keeps the gn and gp poles near 80 MHz.
+The level shifter drives gn and gp from the OTA output through two followers of 26 output units each, a pfet_01v8_lvt up to gn and a native down to gp, each carrying 150 uA. The translinear loop through the followers and the output devices sets about 0.6 mA of class-AB quiescent current, and the followers' conductance puts the gn and gp poles near 80 MHz by the sizing script's estimate.
 
 The conveyor holds x on vout with a cascoded nfet error amplifier, an lvt level-shifting follower, and three matched cascoded sinks for x, y and z. Each side carries a standing bias of 5 uA from pbias, so x can sink and source, and a matched source subtracts the bias from z. The comparator is a cross-coupled pfet_01v8_lvt decision pair whose cross devices are twice the diode devices, which sets its trips at twice and half the reference current (VLSI Hybrid DC-DC Regulator, Section II.D, Eq. 3 and 4). A differential gain stage and an inverter give cmp.
 
