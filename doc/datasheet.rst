@@ -100,7 +100,7 @@ make shutdown runs the shutdown bench at tt, 1.8 V and range 0, from the schemat
 Run time
 --------
 
-Analysis time of one run of each bench, from the run logs of the sign-off run of this tree on 8 cores, with ngspice on one thread a run. The whole sign-off took 24.5 minutes.
+Analysis time of one run of each bench, from the run logs of the sign-off run of this tree that .ci/run makes on 8 cores, with ngspice on one thread a run. The rows took 897 s and the whole of .ci/run 902 s.
 
 .. list-table::
    :header-rows: 1
@@ -111,40 +111,40 @@ Analysis time of one run of each bench, from the run logs of the sign-off run of
      - longest (s)
    * - system
      - 3
-     - 124
-     - 150
+     - 75
+     - 88
    * - ripple
      - 6
-     - 138
-     - 169
+     - 79
+     - 93
    * - efficiency
      - 6
-     - 134
-     - 162
+     - 83
+     - 94
    * - step
      - 6
-     - 102
-     - 141
+     - 56
+     - 78
    * - startup
      - 6
-     - 101
-     - 161
+     - 62
+     - 98
    * - idle
      - 1
-     - 14
-     - 14
+     - 9
+     - 9
    * - loop
      - 6
-     - under 2
-     - 2
+     - 1
+     - 1
    * - trip
      - 120
-     - 27
-     - 33
+     - 18
+     - 20
    * - trim (9 whole-circuit runs each)
      - 15
-     - 282
-     - 
+     - 172
+     - 236
 
 Each whole-circuit run solves its operating point with the comparator held low by .ic and without uic, so the inductor ramps from zero.
 

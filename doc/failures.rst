@@ -53,7 +53,7 @@ The detector's decision node charges at about 0.1 uA per mV of overdrive, so it 
 
 Long runs
 ---------
-The plan budgets 10 s for a trip run and 2.5 minutes for a trim run. A trip run takes 27 s, because its load ramps at 0.05 mA/us through 122 us so that a chain delay of up to 50 ns moves a trip by under 1%. A trim run takes 4.7 minutes, because each of its nine conditions is a whole-circuit run and a loaded one needs 4 us for the inductor to ramp and the mean to settle. The whole sign-off still takes 24.5 minutes on 8 cores. A shorter trip run needs a faster chain, and a shorter trim run could take its zero-load conditions from 1 us.
+The plan budgets 10 s for a trip run and 2.5 minutes for a trim run. A trip run takes 18 s, because its load ramps at 0.05 mA/us through 122 us so that a chain delay of up to 50 ns moves a trip by under 1%. A trim run takes 2.9 minutes, because each of its nine conditions is a whole-circuit run and a loaded one needs 4 us for the inductor to ramp and the mean to settle. The whole sign-off still takes 15 minutes on 8 cores. A shorter trip run needs a faster chain, and a shorter trim run could take its zero-load conditions from 1 us.
 
 Range 1 switches below its row at ss_cold
 -----------------------------------------
