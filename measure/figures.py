@@ -110,7 +110,3 @@ def phase_margin(frequency_hz, loop_gain):
     margin = 180.0 + (phase_c - 360.0 * round(start / 360.0))
     return float(margin), float(fc)
 
-
-def cycle_mean(time, signal, period_edges):
-    """Mean of signal over the whole cycles between the given edges."""
-    return mean_between(time, signal, period_edges[0], period_edges[1])
