@@ -15,11 +15,11 @@ bload vout 0 i={iload}*min(max(v(vout),0)/0.9,1)
 .option interp
 .control
 set num_threads=1
-save v(vout) v(en)
+save v(vout) v(en) v(xdut.ready) v(xdut.pg)
 tran 0.5n 10u
 rusage time
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(vout) v(en)
+wrdata waves.txt v(vout) v(en) v(xdut.ready) v(xdut.pg)
 .endc
 .end

@@ -64,7 +64,7 @@ At 15 mA, tt and 1.8 V the converter switches at 5.7 MHz in range 0 and 8.4 MHz 
 
 Below about 2 mA of load the zero-current detector holds the NMOS off once the inductor current has fallen to 1 to 3 mA, and the converter rests between bursts.
 
-At en rising, natrail_bias starts first and the driver is released once ready rises. At en falling the PMOS opens at once, the NMOS freewheels until the zero-current detector latches, and active keeps the bias, the linear stage and the detector on for 0.35 us more before the bias turns off.
+At en rising, natrail_bias starts first and the driver is released once ready rises, 0.88 us after en at tt with no PMOS turn-on before it (startup bench, schematic). At en falling the PMOS opens at once, the NMOS freewheels until the zero-current detector latches, and active keeps the bias, the linear stage and the detector on for 0.35 us more before the bias turns off.
 
 The loop is stable with 0 to 20 pF of pad, board and load capacitance on vout outside the IP. Every bench places 20 pF there, and the loop bench runs with 0 and 20 pF and reports the lower margin.
 

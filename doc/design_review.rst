@@ -39,7 +39,7 @@ Findings of the first review
      - en falls right after the step back with 14 mA in the inductor. Both switches open and the output capacitor charges to several volts. At en rising the driver runs before the comparator is biased.
      - serious
      - At en falling the PMOS opens at once, the NMOS stays under the zero-current detector, and active keeps the bias on until 0.35 us after the detector has latched. The driver waits for ready.
-     - make shutdown, recorded in the datasheet; startup row.
+     - make shutdown, recorded in the datasheet; the startup bench prints when ready rises after en and how often the power PMOS turned on before it (0.88 us and none at tt).
    * - R6
      - Inductor return current through metal shared with the y tap shifts the lower trip of range 1 by 14%.
      - serious

@@ -58,3 +58,7 @@ The plan budgets 10 s for a trip run and 2.5 minutes for a trim run. A trip run 
 Range 1 switches below its row at ss_cold
 -----------------------------------------
 The feed-forward offsets a fixed 30 ns, but the chain takes 27 to 32 ns in range 0 and 38 to 41 ns in range 1 at tt, and up to 50 ns in range 1 at ss_cold. Range 1 then switches at 8.3 MHz at ss_cold against the project's row of 8.4 MHz. A feed-forward of 33 ns gave 9.3 MHz there, but put range 0 at ff_hot at 8.3 MHz, above its 7.8 MHz, so the feed-forward stays at 30 ns. A feed-forward whose resistance is switched by range would serve both.
+
+Mismatch budget of the sensing chain
+------------------------------------
+The conveyor's nfet pair of 40 um2 each gives 0.75 mV of offset sigma, 2.25 mV at 3 sigma against 1 mV, and the decision pair of 2 um by 2 um lvt devices gives 5.7% sigma in its beta ratio against 2.5%. Both were sized for the chain's delay. With 20 samples a corner, the trip rows miss in 5 and 18 of 120 samples, the worst at ff_hot in range 1. A pair of about 180 um2 each and a decision pair near 8 um2 meet the budget, and the chain's delay must then be budgeted again with them, which the delay feed-forward can absorb if it is switched by range.

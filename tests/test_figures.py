@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import figures, loop, step, trim, trip
+from measure import figures, loop, startup, step, trim, trip
 from measure.waves import WaveError
 
 
@@ -121,3 +121,49 @@ def test_settle_never_fails():
 @pytest.mark.parametrize("reading, code", [(1.1, 8), (1.1 * 0.99, 10), (1.1 * 1.015, 5), (0.9, 15), (1.3, 0)])
 def test_trim_code(reading, code):
     assert trim.code_for(reading) == code
+
+
+def start_waves(ready_at, switch_times):
+    time = np.linspace(0, 10e-6, 20001)
+    en = np.where(time < 1e-6, 0.0, 1.8)
+    ready = np.where(time < ready_at, 0.0, 1.8)
+    pg = np.full_like(time, 1.8)
+    for moment in switch_times:
+        pg[(time > moment) & (time < moment + 50e-9)] = 0.0
+    vout = np.where(time < 1e-6, 0.0, 1.1 * (1 - np.exp(-(time - 1e-6) / 0.5e-6)))
+    return {"scale": time, "v(vout)": vout, "v(en)": en, "v(xdut.ready)": ready, "v(xdut.pg)": pg}
+
+
+def test_start_up_waits_for_ready():
+    settle, ready, early = startup.start_up(start_waves(1.8e-6, [2e-6, 2.5e-6]), 1.1, 0.02, 0.1e-6)
+    assert ready == pytest.approx(0.8e-6, abs=1e-9)
+    assert early == 0
+    assert settle == pytest.approx(np.log(50) * 0.5e-6 + 0.05e-6, rel=0.05)
+
+
+def test_start_up_counts_switching_before_ready():
+    _, _, early = startup.start_up(start_waves(3e-6, [1.5e-6, 2e-6, 4e-6]), 1.1, 0.02, 0.1e-6)
+    assert early == 2
+
+
+def test_start_up_without_ready_fails():
+    waves = start_waves(20e-6, [])
+    with pytest.raises(WaveError, match="ready"):
+        startup.start_up(waves, 1.1, 0.02, 0.1e-6)
+
+
+def test_loop_worst_margin_either_order(tmp_path, monkeypatch, capsys):
+    from tests.waveforms import write
+    frequency = np.logspace(3, 10, 2000)
+    for name, second in (("near.txt", 20e6), ("far.txt", 80e6)):
+        gain = two_pole(frequency, second=second)
+        write(tmp_path / name, {"frequency": frequency, "loop_real": gain.real, "loop_imag": gain.imag})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    results = []
+    for order in (["near.txt", "far.txt"], ["far.txt", "near.txt"]):
+        monkeypatch.setattr("sys.argv", ["loop"] + order)
+        loop.main()
+        lines = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+        results.append(float(lines["pm_deg"]))
+        assert float(lines["pm_deg"]) == pytest.approx(float(lines["pm_near_deg"]))
+    assert results[0] == results[1]
