@@ -100,7 +100,7 @@ make shutdown runs the shutdown bench at tt, 1.8 V and range 0, from the schemat
 Run time
 --------
 
-Analysis time of one run of each bench, from the run logs of the sign-off run of this tree that .ci/run makes on 8 cores, with ngspice on one thread a run. The rows took 897 s and the whole of .ci/run 902 s.
+Analysis time of one run of each bench, from the run logs of the sign-off run of this tree that .ci/run makes on 8 cores, with ngspice on one thread a run. The rows took 922 s and the whole of .ci/run 928 s.
 
 .. list-table::
    :header-rows: 1
@@ -111,24 +111,24 @@ Analysis time of one run of each bench, from the run logs of the sign-off run of
      - longest (s)
    * - system
      - 3
-     - 75
-     - 88
+     - 78
+     - 91
    * - ripple
      - 6
      - 79
-     - 93
+     - 96
    * - efficiency
      - 6
-     - 83
-     - 94
+     - 87
+     - 98
    * - step
      - 6
-     - 56
-     - 78
+     - 58
+     - 84
    * - startup
      - 6
-     - 62
-     - 98
+     - 63
+     - 105
    * - idle
      - 1
      - 9
@@ -140,10 +140,10 @@ Analysis time of one run of each bench, from the run logs of the sign-off run of
    * - trip
      - 120
      - 18
-     - 20
+     - 23
    * - trim (9 whole-circuit runs each)
      - 15
-     - 172
+     - 177
      - 236
 
 Each whole-circuit run solves its operating point with the comparator held low by .ic and without uic, so the inductor ramps from zero.
