@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while building the first cut, with its cause and its fix. Figures are from the schematic at tt unless a corner is named.
+Each failure met while building the first cut, with its cause and its fix. Figures are from the schematic at tt unless a corner is named. They come from signoff sim runs of the bench that each note names, made on the circuit as it stood at the time, and were not run again on the final tree. The sign-off run of the final tree gives the figures in the README.
 
 Low side could not sink the step-back current
 ---------------------------------------------

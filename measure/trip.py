@@ -8,6 +8,7 @@ from measure import figures
 from measure.switching import WINDOW, range_setting
 from measure.waves import emit, read, run_folder
 
+
 def trip_ratios(current, state, setting):
     """Ratios of the upper and lower trip to the window currents, from a slow ramp up and back."""
     turn = int(np.argmax(current))
