@@ -1,18 +1,8 @@
 natrail sensing chain delay
 .param range_sel=0 trim_code=8 cext=20p
 .include board.sp
-
-* the linear stage alone, its load ramped through the window edges at the inductor's own slopes
-xbias vin_die 0 iref active range pbias nbias icmp ready natrail_bias
+.include linear.sp
 xota vin_die 0 vref fb ota_out pbias natrail_ota
-xlshift vin_die 0 ota_out gn gp pbias nbias active natrail_lshift
-* pmos_on rests low, so the feed-forward is out and the chain's own delay shows
-xcore vin_die 0 gn gp vout pbias nbias icmp cmp 0 natrail_core
-xdivider vin_die 0 vout fb trim0 trim1 trim2 trim3 natrail_divider
-xcout vout 0 natrail_cout
-vactive active 0 {vdd}
-ven en_source 0 {vdd}
-ccmp_load cmp 0 20f
 
 * the linear current rises at 23 mA/us through the upper edge and falls at 15 mA/us through the lower edge
 iload vout 0 pwl(0 {1.2m*(1-0.5*range_sel)} 1u {1.2m*(1-0.5*range_sel)} 1.1u {3.5m*(1-0.5*range_sel)} 1.5u {3.5m*(1-0.5*range_sel)} 1.7u 0 3u 0)

@@ -1,18 +1,8 @@
 natrail linear loop gain and output impedance
 .param iload=0 range_sel=0 trim_code=8 cext=20p
 .include board.sp
-
-* the linear stage alone, with the loop broken between the divider and the OTA
-xbias vin_die 0 iref active range pbias nbias icmp ready natrail_bias
+.include linear.sp
 xota vin_die 0 vref fb_ota ota_out pbias natrail_ota
-xlshift vin_die 0 ota_out gn gp pbias nbias active natrail_lshift
-* the switches rest, so pmos_on is low
-xcore vin_die 0 gn gp vout pbias nbias icmp cmp 0 natrail_core
-xdivider vin_die 0 vout fb trim0 trim1 trim2 trim3 natrail_divider
-xcout vout 0 natrail_cout
-vactive active 0 {vdd}
-ven en_source 0 {vdd}
-ccmp_load cmp 0 20f
 
 * loop break closes at dc only
 lbreak fb fb_ota 1g

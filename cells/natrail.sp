@@ -3,10 +3,10 @@
 xbias vin vss iref active range pbias nbias icmp ready natrail_bias
 xota vin vss vref fb ota_out pbias natrail_ota
 xlshift vin vss ota_out gn gp pbias nbias active natrail_lshift
-xcore vin vss gn gp vout pbias nbias icmp cmp pmos_on natrail_core
+xcore vin vss gn gp vout pbias nbias icmp cmp pmos_on range natrail_core
 xzcd vin vss sw ng pbias nbias zero natrail_zcd
-xdriver vin vss en ready cmp zero pg ng active pmos_on natrail_driver
-xpower vin vss sw pg ng natrail_power
+xdriver vin vss en ready cmp zero pg ng active pmos_on damp natrail_driver
+xpower vin vss sw pg ng vout damp natrail_power
 xdivider vin vss vout fb trim0 trim1 trim2 trim3 natrail_divider
 xcout vout vss natrail_cout
 
@@ -26,4 +26,5 @@ cwire_ready ready vss 10f
 cwire_pmos_on pmos_on vss 20f
 cwire_pg pg vss 30f
 cwire_ng ng vss 30f
+cwire_damp damp vss 20f
 .ends natrail

@@ -74,7 +74,7 @@ xndiode2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2
 xndiode3 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2
 xndiode4 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2
 
-* comparator reference, always-on leg of 2.5 uA
+* comparator reference, always-on leg of 5 uA
 xlega1_1 icmp iref lega1_1 vss sky130_fd_pr__nfet_01v8 w=3 l=2
 xlega1_2 lega1_1 iref lega1_2 vss sky130_fd_pr__nfet_01v8 w=3 l=2
 xlega1_3 lega1_2 iref lega1_3 vss sky130_fd_pr__nfet_01v8 w=3 l=2
@@ -83,10 +83,18 @@ xlega2_1 icmp iref lega2_1 vss sky130_fd_pr__nfet_01v8 w=3 l=2
 xlega2_2 lega2_1 iref lega2_2 vss sky130_fd_pr__nfet_01v8 w=3 l=2
 xlega2_3 lega2_2 iref lega2_3 vss sky130_fd_pr__nfet_01v8 w=3 l=2
 xlega2_4 lega2_3 iref vss vss sky130_fd_pr__nfet_01v8 w=3 l=2
+xlega3_1 icmp iref lega3_1 vss sky130_fd_pr__nfet_01v8 w=3 l=2
+xlega3_2 lega3_1 iref lega3_2 vss sky130_fd_pr__nfet_01v8 w=3 l=2
+xlega3_3 lega3_2 iref lega3_3 vss sky130_fd_pr__nfet_01v8 w=3 l=2
+xlega3_4 lega3_3 iref vss vss sky130_fd_pr__nfet_01v8 w=3 l=2
+xlega4_1 icmp iref lega4_1 vss sky130_fd_pr__nfet_01v8 w=3 l=2
+xlega4_2 lega4_1 iref lega4_2 vss sky130_fd_pr__nfet_01v8 w=3 l=2
+xlega4_3 lega4_2 iref lega4_3 vss sky130_fd_pr__nfet_01v8 w=3 l=2
+xlega4_4 lega4_3 iref vss vss sky130_fd_pr__nfet_01v8 w=3 l=2
 
-* range leg of 2.5 uA, off when range is high
-* The switch sits above the string as a cascode, so its drop takes none of the string's headroom.
-xlegb_switch icmp range_b legb0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* range leg of 5 uA, off when range is high
+* The switch sits above the strings as a cascode, so its drop takes none of the strings' headroom.
+xlegb_switch icmp range_b legb0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlegb1_1 legb0 iref legb1_1 vss sky130_fd_pr__nfet_01v8 w=3 l=2
 xlegb1_2 legb1_1 iref legb1_2 vss sky130_fd_pr__nfet_01v8 w=3 l=2
 xlegb1_3 legb1_2 iref legb1_3 vss sky130_fd_pr__nfet_01v8 w=3 l=2
@@ -95,6 +103,14 @@ xlegb2_1 legb0 iref legb2_1 vss sky130_fd_pr__nfet_01v8 w=3 l=2
 xlegb2_2 legb2_1 iref legb2_2 vss sky130_fd_pr__nfet_01v8 w=3 l=2
 xlegb2_3 legb2_2 iref legb2_3 vss sky130_fd_pr__nfet_01v8 w=3 l=2
 xlegb2_4 legb2_3 iref vss vss sky130_fd_pr__nfet_01v8 w=3 l=2
+xlegb3_1 legb0 iref legb3_1 vss sky130_fd_pr__nfet_01v8 w=3 l=2
+xlegb3_2 legb3_1 iref legb3_2 vss sky130_fd_pr__nfet_01v8 w=3 l=2
+xlegb3_3 legb3_2 iref legb3_3 vss sky130_fd_pr__nfet_01v8 w=3 l=2
+xlegb3_4 legb3_3 iref vss vss sky130_fd_pr__nfet_01v8 w=3 l=2
+xlegb4_1 legb0 iref legb4_1 vss sky130_fd_pr__nfet_01v8 w=3 l=2
+xlegb4_2 legb4_1 iref legb4_2 vss sky130_fd_pr__nfet_01v8 w=3 l=2
+xlegb4_3 legb4_2 iref legb4_3 vss sky130_fd_pr__nfet_01v8 w=3 l=2
+xlegb4_4 legb4_3 iref vss vss sky130_fd_pr__nfet_01v8 w=3 l=2
 
 * shutdown
 xnoff nbias active_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
