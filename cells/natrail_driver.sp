@@ -1,4 +1,4 @@
-.subckt natrail_driver vin vss en ready cmp zero pg ng active pmos_on
+.subckt natrail_driver vin vss en ready cmp zero pg ng active pmos_on damp
 
 * input inverters
 xen_b_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
@@ -84,6 +84,16 @@ xng_2n ng_2 ng_1 vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 m=2
 xng_2p ng_2 ng_1 vin vin sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 m=4
 xng_3n ng ng_2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xng_3p ng ng_2 vin vin sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* ring damping arm, damp = and(hold, request_b)
+* A request disarms it in three stages, where the PMOS gate takes five. Small inputs keep
+* request_b, which also starts the NMOS drive, fast.
+xdamp_b_n1 damp_b hold damp_b_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+xdamp_b_n2 damp_b_1 request_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+xdamp_b_p1 damp_b hold vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
+xdamp_b_p2 damp_b request_b vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xdamp_n damp damp_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xdamp_p damp damp_b vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15
 
 * shutdown hold, done = and(en_b, hold)
 xdone_b_n1 done_b en_b done_b_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15

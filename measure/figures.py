@@ -41,6 +41,13 @@ def peak_to_peak(signal):
     return float(np.max(signal) - np.min(signal))
 
 
+def peak_to_peak_between(time, signal, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise WaveError(f"no samples between {start:.4g} and {stop:.4g}")
+    return peak_to_peak(signal[inside])
+
+
 def efficiency(time, p_out, p_in, start, stop):
     delivered = mean_between(time, p_out, start, stop)
     drawn = mean_between(time, p_in, start, stop)

@@ -103,6 +103,48 @@ def test_deviation_both_signs():
     assert down == pytest.approx(0.09, abs=1e-6)
 
 
+def rest_waves(stop=8e-6):
+    """The step run at zero load after the step back: a 30 mV dip at 5.2 us, then a 4.2 mV peak-to-peak ring."""
+    time = np.arange(0.0, stop + 0.25e-9, 0.5e-9)
+    vout = 1.1 + 2.1e-3 * np.sin(2 * np.pi * 12.4e6 * time)
+    vout[(time > 5.1e-6) & (time < 5.3e-6)] -= 0.03
+    return {"time": time, "v(vout)": vout}
+
+
+def test_rest_peak_to_peak_known(tmp_path):
+    from tests.waveforms import write
+    write(tmp_path / "waves.txt", rest_waves())
+    result = step.measure(str(tmp_path / "waves.txt"), 1e-6, 5e-6, 6e-6, 8e-6, 0.5e-6)
+    assert result["rest_pp_mv"] == pytest.approx(4.2, abs=0.05)
+    assert result["dev_down_mv"] == pytest.approx(32.1, abs=0.1)
+
+
+def test_rest_garbled_fails(tmp_path):
+    from tests.waveforms import write
+    path = tmp_path / "waves.txt"
+    write(path, rest_waves())
+    lines = path.read_text().split("\n")
+    lines[14000] = lines[14000].replace("e", "x", 1)
+    path.write_text("\n".join(lines))
+    with pytest.raises(WaveError, match="not numeric"):
+        step.measure(str(path), 1e-6, 5e-6, 6e-6, 8e-6, 0.5e-6)
+
+
+def test_rest_missing_or_short_fails(tmp_path):
+    from tests.waveforms import write
+    with pytest.raises(WaveError, match="missing"):
+        step.measure(str(tmp_path / "waves.txt"), 1e-6, 5e-6, 6e-6, 8e-6, 0.5e-6)
+    write(tmp_path / "waves.txt", rest_waves(stop=7e-6))
+    with pytest.raises(WaveError, match="cut short"):
+        step.measure(str(tmp_path / "waves.txt"), 1e-6, 5e-6, 6e-6, 8e-6, 0.5e-6)
+
+
+def test_peak_to_peak_between_needs_samples():
+    time = np.linspace(0, 8e-6, 81)
+    with pytest.raises(WaveError):
+        figures.peak_to_peak_between(time, np.ones_like(time), 6.01e-6, 6.05e-6)
+
+
 def test_settle_time_known():
     time = np.linspace(0, 10e-6, 10001)
     vout = np.where(time < 1e-6, 0.0, 1.1 * (1 - np.exp(-(time - 1e-6) / 1e-6)))

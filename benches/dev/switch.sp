@@ -1,8 +1,8 @@
 switch stage bench
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../cells/natrail_power.sp
-.include ../../cells/natrail_zcd.sp
-.include ../../cells/natrail_driver.sp
+.include ../../../cells/natrail_power.sp
+.include ../../../cells/natrail_zcd.sp
+.include ../../../cells/natrail_driver.sp
 .temp 27
 .param supply=1.8
 
@@ -30,29 +30,31 @@ vcmp cmp_source 0 pwl(0 0 20n 0 21n {supply} 820n {supply} 821n 0
 + 2300n 0 2301n {supply} 3200n {supply} 3201n 0)
 rcmp cmp_source cmp 1k
 
-xdriver vin 0 en ready cmp zero pg ng active pmos_on natrail_driver
-xpower vin 0 sw pg ng natrail_power
+xdriver vin 0 en ready cmp zero pg ng active pmos_on damp natrail_driver
+xpower vin 0 sw pg ng vout damp natrail_power
 vzcd_supply vin zcd_supply 0
 xzcd zcd_supply 0 sw ng pbias nbias zero natrail_zcd
 
 * off-chip inductor and a held output
-lind sw inductor_end 47u
+lind sw_board inductor_end 47u
+lbond sw sw_board 1n
+cpad sw_board 0 2p
 rind inductor_end vout 3
 cout vout 0 20p
 rhold vout hold_source 0.5
 vhold hold_source 0 1.1
 
 * on-resistance copies carrying 10 mA with full gate drive
-xron_high vin 0 ron_high 0 0 natrail_power
+xron_high vin 0 ron_high 0 0 vout 0 natrail_power
 iron_high ron_high 0 10m
-xron_low vin 0 ron_low vin vin natrail_power
+xron_low vin 0 ron_low vin vin vout 0 natrail_power
 iron_low 0 ron_low 10m
 
 .ic v(xdriver.hold)=1.8 v(xdriver.hold_b)=0
 
 .control
 set num_threads=1
-save v(sw) v(pg) v(ng) v(cmp) v(en) v(zero) v(active) lind#branch v(xdriver.hold) v(vin) v(ron_high) v(ron_low) vzcd_supply#branch
+save v(sw) v(pg) v(ng) v(cmp) v(en) v(zero) v(active) lind#branch v(xdriver.hold) v(vin) v(ron_high) v(ron_low) vzcd_supply#branch v(damp) v(xpower.damp_2) v(xpower.damp_1) v(xpower.close_b) i(vhold)
 tran 0.1n 4100n
 let half = v(vin)[0] / 2
 let ron_pmos = (v(vin) - v(ron_high)) / 10m
@@ -106,6 +108,6 @@ print pg_open_delay active_hold active_rise_delay
 meas tran sw_min min v(sw) from=10n to=4100n
 meas tran sw_max max v(sw) from=10n to=4100n
 meas tran detector_current avg vzcd_supply#branch from=1000n to=2290n
-wrdata ../../build/dev/switch/switch_tt.txt v(sw) v(pg) v(ng) v(cmp) v(zero) v(active) lind#branch v(xdriver.hold)
+wrdata switch_tt.txt v(sw) v(pg) v(ng) v(cmp) v(zero) v(damp) lind#branch v(xpower.damp_2) v(xpower.damp_1) v(xpower.close_b) i(vhold)
 .endc
 .end
