@@ -3,7 +3,7 @@ VENV := build/venv
 SIGNOFF := signoff
 CONFIG := signoff/natrail.toml
 
-.PHONY: all venv tables sizes typical test pytest signoff shutdown delay plots clean
+.PHONY: all venv tables sizes typical test pytest layout signoff shutdown delay crossings plots clean
 
 all: test
 
@@ -27,7 +27,13 @@ typical: venv
 pytest: venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 -m pytest -q tests
 
-signoff: venv
+# natrail_core's GDS into build/gds and its figures, then Magic's extraction with the primary merged
+layout: venv
+	$(VENV)/bin/python tools/draw_core.py
+	$(SIGNOFF) extract -D merged= signoff/natrail_core.toml natrail_core
+	$(VENV)/bin/python tools/merge_extracted.py build/extracted/natrail_core.spice build/extracted/natrail_core_merged.spice
+
+signoff: venv layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) run $(CONFIG)
 
 test: pytest signoff
@@ -40,9 +46,15 @@ shutdown: venv
 delay: venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim $(CONFIG) delay --corner tt,ss_cold,ff_hot --at range_sel=0,1 --out build/delay
 
+# each block's shortest bench at the crossings of supply, temperature and process, outside CI
+JOBS ?= 4
+crossings: venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 tools/crossings.py -j $(JOBS)
+
 # plots for the datasheet, from the last sign-off run
 plots: venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 tools/plot_waves.py --run build/signoff/natrail --out doc/plots
+	$(VENV)/bin/python tools/draw_core.py --png doc/plots/core_layout.png
 
 clean:
 	rm -rf build

@@ -6,14 +6,14 @@ xota vin_die 0 vref fb ota_out pbias natrail_ota
 
 * the linear current rises at 23 mA/us through the upper edge and falls at 15 mA/us through the lower edge
 iload vout 0 pwl(0 {1.2m*(1-0.5*range_sel)} 1u {1.2m*(1-0.5*range_sel)} 1.1u {3.5m*(1-0.5*range_sel)} 1.5u {3.5m*(1-0.5*range_sel)} 1.7u 0 3u 0)
-.ic v(xcore.stage)={vdd}
+.ic v(xcore.stage)={vdd} v(xcore.sense)={vdd}
 
 .control
 set num_threads=1
-save v(cmp) v(vin_die) v(range_source) @m.xcore.xhigh.msky130_fd_pr__nfet_03v3_nvt[id] @m.xcore.xlow.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(cmp) v(vin_die) v(range_source) i(vlinear)
 tran 0.2n 3u
 rusage time
-let linear = @m.xcore.xhigh.msky130_fd_pr__nfet_03v3_nvt[id] - @m.xcore.xlow.msky130_fd_pr__pfet_01v8_lvt[id]
+let linear = i(vlinear)
 * the range pin's own source tells the deck which window it runs
 let narrow = 1 - 0.5*v(range_source)[0]/v(vin_die)[0]
 let upper_edge = 2m*narrow

@@ -11,14 +11,12 @@ xdivider vin vss vout fb trim0 trim1 trim2 trim3 natrail_divider
 xcout vout vss natrail_cout
 
 * wire estimates
-* The bias nets run to every block, and the gate nets span the 11 mm output array.
+* The bias nets run to every block. The core's own nets come from its extraction.
 cwire_fb fb vss 20f
 cwire_ota ota_out vss 20f
 cwire_pbias pbias vss 60f
 cwire_nbias nbias vss 60f
 cwire_icmp icmp vss 15f
-cwire_gn gn vss 100f
-cwire_gp gp vss 100f
 cwire_cmp cmp vss 10f
 cwire_zero zero vss 10f
 cwire_active active vss 20f

@@ -17,14 +17,16 @@ def open_core(netlist):
     if not match:
         raise WaveError("natrail_core is not in the netlist")
     lines = match[2].strip("\n").split("\n")
-    # the x device of the pair is the one device whose drain is foldx and whose gate is x
+    # The pair's x device has its gate on x and foldx on a channel terminal. An extraction gives
+    # one device a finger, with its drain and source either way round.
     pair = [index for index, line in enumerate(lines)
-            if line.lower().startswith("x") and line.split()[1:3] == ["foldx", "x"]]
-    if len(pair) != 1:
-        raise WaveError(f"expected one pair device with drain foldx and gate x, found {len(pair)}")
-    fields = lines[pair[0]].split()
-    fields[2] = "xgate"
-    lines[pair[0]] = " ".join(fields)
+            if line.lower().startswith("x") and line.split()[2] == "x" and "foldx" in line.split()[1:4:2]]
+    if not pair:
+        raise WaveError("no pair device with its gate on x and a channel on foldx")
+    for index in pair:
+        fields = lines[index].split()
+        fields[2] = "xgate"
+        lines[index] = " ".join(fields)
     return f".subckt natrail_core_open {match[1].strip()} x xgate\n" + "\n".join(lines) + "\n.ends natrail_core_open\n"
 
 

@@ -15,6 +15,8 @@ BENCHES = {
     "loop": ("iload=0,15m", ["pm_deg", "crossover_mhz", "zout_range0_ohm", "zout_range1_ohm"]),
     "delay": ("range_sel=0,1", ["delay_up_ns", "delay_down_ns"]),
     "system": ("range_sel=0", ["vout_mean_v", "fsw_mhz", "ripple_mv", "eff_pct", "inductor_share_pct"]),
+    "trip": ("range_sel=0,1", ["high_ratio", "low_ratio"]),
+    "conveyor": ("range_sel=0", ["pm_deg"]),
 }
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
