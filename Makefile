@@ -35,6 +35,7 @@ layout: venv
 
 signoff: venv layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) run $(CONFIG)
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) run signoff/natrail_core.toml
 
 test: pytest signoff
 

@@ -6,8 +6,10 @@ xhigh sw pg vin vin sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=464 ad=1.45 as=1.45 pd=
 xlow sw ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=86 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * local supply decoupling
 * The PMOS draws up to 20 mA in 1 ns edges through the vin bond wire. Without 100 pF here the supply
-* bounce reaches the linear stage's drains and bias and puts 70 mV spikes on vout.
-xdecouple vin vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=100 m=100
+* bounce reaches the linear stage's drains and bias and puts 70 mV spikes on vout. The drawn core
+* couples vin to vout by about 1 pF between its plates, so 200 pF keeps the bounce's share of the
+* ripple within the row at ff_hot.
+xdecouple vin vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=200 m=200
 
 * decoupling damper
 * 100 pF alone rings with 1 nH of bond wire near 500 MHz at 0.1 V. 300 pF through 2 ohm, close to

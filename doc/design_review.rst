@@ -44,7 +44,7 @@ Findings of the first review
      - Inductor return current through metal shared with the y tap shifts the lower trip of range 1 by 14%.
      - serious
      - The inductor return and the load join vout outside the core, and y taps the array's source bus at its centroid.
-     - the layout script's printed bus resistance. The core is not drawn yet, so this stays open and listed.
+     - the layout script's printed bus resistance and trip error (under 0.02% of the lower trip of range 1), in the datasheet; trip rows on the extracted core.
    * - R7
      - The delay budget omitted the output node's own lag.
      - minor
@@ -66,6 +66,59 @@ Findings of the first review
      - The shift register resets to the reset frame.
      - logic rows. The configuration register is not built yet, so this stays listed.
 
+Findings of the review of the first build
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - Lower trip of range 1 with 0.6 mA of class-AB quiescent. The replica unit's own mismatch gives 11 to 15% sigma of the trip before the conveyor and comparator count, and the first build's samples gave 18 to 22%.
+     - serious
+     - The quiescent stays near 0.6 mA for the phase margin. Every other term of the trip budget is brought toward its bound, and the budget is tabled in the datasheet with each term at each corner.
+     - trip rows with 20 samples at every corner; the datasheet's trip budget and sample statistics. Range 1's lower trip stays listed after three attempts.
+   * - D2
+     - A feed-forward of 40 to 45 ns in range 1 steps the comparator's input by more than the 0.75 mA window, so the comparator flips straight back after each edge.
+     - serious
+     - The feed-forward is switched by range, 36 ns in range 0 and 15 ns in range 1, each under its window's bound. The z copy has a current gain of 2 and the decision nodes are clamped to one threshold of each other.
+     - switching_frequency_range0 and switching_frequency_range1 at every corner; the system bench prints the delay left after the feed-forward.
+   * - D3
+     - An extraction with 400 separate output units makes every run 2 to 4 times slower, and merged with m alone the primary takes one mismatch draw at a single unit's sigma.
+     - serious
+     - The simulated netlist carries the primary as one instance a side with mult = 200 and m = 200, made from Magic's extraction by a short script.
+     - CPU of each bench before and after, in the datasheet; the sign-off run's time.
+   * - D4
+     - A model with the chain's lag and no feed-forward runs 33 to 57% slow.
+     - serious
+     - The model carries the feed-forward of each range as a term of its own.
+     - model_fsw in both ranges. The model is not built yet, so this stays listed.
+   * - D5
+     - The conveyor's loads and the x and z sinks were left out of the trip budget and give 15 to 19% of the lower trip of range 1.
+     - serious
+     - Long lvt loads of 288 um2, sinks of 64 um2 at W/L = 4 and a standing bias of 2.5 uA. Both terms stand in the trip budget.
+     - trip rows as in D1; the conveyor's own loop is a row (conveyor_phase_margin), because the larger devices move its poles.
+   * - D6
+     - At zero load after the step back the switch node rings near 6 MHz for tens of microseconds and puts about 12 mV on vout.
+     - minor
+     - A damping switch of about 1.5 kohm from sw to vout closes while both switches rest after the detector has latched.
+     - the project's row ring_at_rest (at most 5 mV from 6 to 8 us on the step bench); make shutdown and the startup row with the switch in.
+   * - D7
+     - The class-AB quiescent flows along the vout bus that the y tap shares and moves the lower trip of range 1 by 0.5 to 0.9%.
+     - minor
+     - The layout script computes the drop from both the linear and the quiescent current.
+     - the layout script's printed figures, in the datasheet.
+   * - D8
+     - The replica's pfet has its well at x, so it cannot share the primary's well at the array's centre.
+     - minor
+     - The replica's well is tied to vout, in the schematic and the layout.
+     - LVS of the core and the trip rows.
+
 Cases of the second review
 --------------------------
 
@@ -83,13 +136,13 @@ Cases of the second review
      - make shutdown, recorded in the datasheet.
    * - S2
      - The trip budget left out the mismatch of the conveyor's standing bias and the subtracting leg.
-     - The x source and the subtracting source are one matched pair of four unit areas each. Both terms now stand in the trip budget of the datasheet.
-     - trip rows with 20 samples at every corner. Open: some samples miss, and the rows are listed in signoff/pending.
+     - The x source and the two subtracting sources are one common-centroid group of 128 um2 units at 2.5 uA. Both terms stand in the trip budget of the datasheet.
+     - trip rows with 20 samples at every corner. Open: the lower trip of range 1 misses in some samples and is listed in signoff/pending.
    * - S3
      - Pad, board and load capacitance on vout lowers the output pole and takes the phase margin below 45 degrees.
      - 20 pF is allowed outside the IP. natrail_cout is 10 pF, and the loop, ripple and step benches carry the 20 pF.
      - loop bench at 0 and 20 pF of external capacitance, which prints the lower margin.
    * - S4
      - Range 1 switches near 7 MHz, not 12 MHz, because the loop delay widens the window. No row shows it.
-     - A feed-forward from the driver's PMOS-on node into the z cascode subtracts 30 ns of the sensed current's slope. The static trip points do not move, since the feed-forward blocks its mean and rests while the switches rest.
+     - A feed-forward from the driver's PMOS-on node into the z cascode subtracts the sensed current's slope times 36 ns in range 0 and 15 ns in range 1. The static trip points do not move, since the feed-forward blocks its mean and rests while the switches rest.
      - the project's rows switching_frequency_range0 (4.2 to 7.8 MHz) and switching_frequency_range1 (8.4 to 15.6 MHz) on the efficiency bench at every corner.

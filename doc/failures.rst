@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while building the first cut, with its cause and its fix. Figures are from the schematic at tt unless a corner is named. They come from signoff sim runs of the bench that each note names, made on the circuit as it stood at the time, and were not run again on the final tree. The sign-off run of the final tree gives the figures in the README.
+Each failure met while building the design, with its cause and its fix. Figures are from the schematic at tt unless a corner is named. They come from signoff sim runs of the bench that each note names, made on the circuit as it stood at the time, and were not run again on the final tree. The sign-off run of the final tree gives the figures in the README.
 
 Low side could not sink the step-back current
 ---------------------------------------------
@@ -62,3 +62,71 @@ The feed-forward offsets a fixed 30 ns, but the chain takes 27 to 32 ns in range
 Mismatch budget of the sensing chain
 ------------------------------------
 The conveyor's nfet pair of 40 um2 each gives 0.75 mV of offset sigma, 2.25 mV at 3 sigma against 1 mV, and the decision pair of 2 um by 2 um lvt devices gives 5.7% sigma in its beta ratio against 2.5%. Both were sized for the chain's delay. With 20 samples a corner, the trip rows miss in 5 and 18 of 120 samples, the worst at ff_hot in range 1. A pair of about 180 um2 each and a decision pair near 8 um2 meet the budget, and the chain's delay must then be budgeted again with them, which the delay feed-forward can absorb if it is switched by range.
+
+Trip budget, first attempt
+--------------------------
+The first attempt of the second build sized every term of the trip budget other than the replica's for matching. The decision pair became pfet_01v8 of 16 um by 1 um, the z sinks lost their cascode, the conveyor pair grew to 40 um by 4 um with lvt loads of 6 um by 12 um, and the standing bias fell to 2.5 uA. The trip bench's 20 samples a corner then kept range 0 inside 0.73 to 1.23, and range 1 missed in 9 of 60 lower-trip samples (0.47 to 1.40). The sensing chain took 153 ns at the upper trip of range 0 and 240 ns in range 1 (delay bench, tt), because the pfet_01v8 pair needs about 1.2 V of VSG at ss and -40 C and left the z sinks no room. The same loads left x 8.5 mV above vout at ss_cold, because the x side of the error amplifier ran out of headroom. The second attempt restored the z cascode, shortened the decision devices to 0.5 um, widened the loads to 24 um and added swing clamps.
+
+Trip budget, second attempt
+---------------------------
+The design as built. The trip bench's 20 samples a corner keep every upper trip inside 0.91 to 1.16 and every lower trip of range 0 inside 0.86 to 1.29. The lower trip of range 1 misses in 7 of 60 samples (0.70 to 1.47), with a sigma of 12 to 18% of the window against 13 to 20% from the trip budget. The replica unit's own mismatch is 10 to 18% of that trip, so no other term can close it.
+
+Trip budget, third attempt
+--------------------------
+The replica was made four units wide (50:1), with the x sink and the x standing bias four times wider, so that the replica's own term falls by half. The sigma of the lower trip of range 1 fell to 10 to 12%, but the error amplifier's systematic offset grew with the larger x current, and the lower trip's mean rose to 1.23 of the window at ss_cold. It missed in 6 of 60 samples (0.74 to 1.38). The attempt was reverted, and the lower trip of range 1 is listed in signoff/pending with the second attempt's figures. The error node sits 0.6 V above the diode side of the loads at ss_cold, because the follower's VGS adds to the sinks' gate voltage, and a native follower that removed that gap stopped the conveyor at tt and ff_hot.
+
+lvt decision pair closes its hysteresis when hot
+------------------------------------------------
+Alone, with ideal current sources, the lvt decision pair of 2 um by 2 um trips at 1.53 and 0.64 of its reference at ff and 105 C, and longer lvt devices only reach 1.8 and 0.51. pfet_01v8 devices of 16 um by 0.5 um trip at 1.91 to 1.95 and 0.51 to 0.52 at every corner, so the decision pair is pfet_01v8.
+
+Slow upper trip of the pfet_01v8 decision pair
+----------------------------------------------
+With the pfet_01v8 pair the off node rests within 0.1 V of vin, and the upper trip waited 55 ns at tt while the sensed current pulled it back (delay bench, range 0). Two diode-connected lvt nfets between the decision nodes hold them within about one threshold of each other and took the delay to 39 ns without moving the static trips.
+
+Conveyor phase margin at ss_cold
+--------------------------------
+With the larger pair, loads and sinks, the conveyor's own loop had 43.2 degrees of phase margin at ss_cold at the lower trip of range 1 (conveyor bench). The compensation capacitor went from 7 um to 9 um square, which gives 49.8 degrees.
+
+Switching frequency with the matched chain
+------------------------------------------
+The matched chain decides in 38 to 53 ns, against 27 to 50 ns before, and the feed-forward of range 1 is held to 15 ns by its window's bound. Range 0 then switches at 3.6 to 4.4 MHz and range 1 at 3.9 to 4.3 MHz (system bench, schematic), under the project's rows. Both rows are listed in signoff/pending. A comparator that is both matched and fast needs a preamplifier ahead of the decision pair, or more current than the pfet_01v8 pair's headroom allows at 1.65 V.
+
+Ring damping closed too early
+-----------------------------
+Closed as soon as the detector latched, the damping switch drew 0.9 mA from vout while the body diode held sw at -0.6 V. The 34 mV dip started a steady zero-load switching cycle in range 1, with 13.0 mV at rest (step bench, tt). The driver's damp signal now only arms the switch, and a latch in natrail_power closes it once sw has risen near vout.
+
+Ring damping too strong
+-----------------------
+At 1.9 kohm the switch stopped the ring's current within a few ns, the linear stage overshot by 11 mV and range 1 started switching again, with 13.0 mV at rest (step bench, tt). The design review's 1 to 2 kohm assumed about 15 pF on sw. The power cell holds 1.4 pF and the pad 2 pF, so the ring runs at 12.4 MHz and sqrt(L/C) is 3.7 kohm. The switch is 3.8 kohm, a Q of about 1, and the ring dies within 150 ns.
+
+Device probes on the extracted core
+-----------------------------------
+The trip bench read the linear-stage current from the primary devices' drain currents, which the extracted core does not have, because Magic renumbers its devices. The bench's linear stage now carries a zero-volt source on the core's vout port, and the trip and delay benches read the linear current from it on the schematic and the extraction alike.
+
+Resistor length in the extraction
+---------------------------------
+Magic reports a res_high_po's length as its body plus 0.16 um, so a body drawn at 64.9 um extracted as 65.06 um and missed the schematic's length. The layout script draws each body 0.16 um short.
+
+Substrate taps reached vss only through the substrate
+-----------------------------------------------------
+The native array's p-taps and the conveyor's vss reached the vss plate only through the substrate, which LVS refuses. A metal 3 and 4 strap beside the array joins them.
+
+Neighbours of the core in its own configuration
+-----------------------------------------------
+Declared as cells with no layout, the trip bench's other blocks made the core's row read as met on the schematic. They are included as plain netlists in the core's configuration instead.
+
+Chain delay on the extracted core
+---------------------------------
+The extracted core decides 17 ns later than its schematic in range 0 at tt (delay bench, 64 and 55 ns against 48 and 43 ns). Wire capacitance on the gain stage's nodes, the decision nodes and the conveyor's x, error and drive nodes each add 2 to 5 ns, and the conveyor's own lag of about 25 ns, set by its 5 to 8 MHz crossover, is the largest part of the chain.
+
+Merged primary units in the extraction
+--------------------------------------
+Magic gives about half of the primary units with drain and source the other way round, so a merge that matched the schematic's terminal order found 102 of 200 units. The merge script treats drain and source alike.
+
+make layout and the extracted netlist
+-------------------------------------
+signoff extract refuses a configuration whose extracted netlist does not exist yet, and that netlist is made from its output. make layout runs the extraction with the configuration's merged path set empty.
+
+Ripple on the extracted core
+----------------------------
+The drawn core couples vin to vout by about 1 pF where its vin and vout plates lie over each other's metal 1 stripes, and gn to both by about 0.6 pF. The supply bounce at each switching edge then put spikes on vout, and the ripple rose from 17.1 mV on the schematic to 20.2 mV on the extraction at ff_hot in range 0, over its 20 mV (ripple bench, ff_hot, range 0). natrail_power's local decoupling was doubled to 200 pF, which gives 16.5 mV on the extraction at the same corner.

@@ -127,13 +127,13 @@ def main():
         for range_sel in LOWER_TRIP:
             rows[corner, range_sel] = terms(operating_point(corner, range_sel), range_sel)
     columns = list(rows)
-    print("sigma of the lower trip as a share of its window edge, in %")
-    print("| term | " + " | ".join(f"{corner} range {range_sel}" for corner, range_sel in columns) + " |")
-    print("|---" * (len(columns) + 1) + "|")
-    for term in rows[columns[0]]:
-        print(f"| {term} | " + " | ".join(f"{100 * rows[key][term]:.1f}" for key in columns) + " |")
-    totals = [math.sqrt(sum(value ** 2 for value in rows[key].values())) for key in columns]
-    print("| total | " + " | ".join(f"{100 * total:.1f}" for total in totals) + " |")
+    totals = {key: math.sqrt(sum(value ** 2 for value in rows[key].values())) for key in columns}
+    print("Sigma of the lower trip as a share of its window edge, in %.\n")
+    print(".. list-table::\n   :header-rows: 1\n")
+    print("   * - term\n" + "".join(f"     - {corner} range {range_sel}\n" for corner, range_sel in columns), end="")
+    for term in list(rows[columns[0]]) + ["total"]:
+        values = [totals[key] if term == "total" else rows[key][term] for key in columns]
+        print(f"   * - {term}\n" + "".join(f"     - {100 * value:.1f}\n" for value in values), end="")
 
 
 if __name__ == "__main__":
