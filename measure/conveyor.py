@@ -5,7 +5,7 @@ import re
 import subprocess
 
 from measure import figures
-from measure.waves import WaveError, emit, read
+from measure.waves import WaveError, command_bench, emit, read
 
 # linear-stage currents at both trips of each range, so the replica sits at its trip currents
 TRIP_CURRENTS = {"range0_high": 2e-3, "range0_low": 0.5e-3, "range1_high": 1e-3, "range1_low": 0.25e-3}
@@ -75,9 +75,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.parse_args()
     root = os.getcwd()
-    header, netlist, folder = (os.environ.get(key) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    if not (header and netlist and folder):
-        raise WaveError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
+    header, netlist, folder = command_bench()
     with open(netlist) as handle:
         core = open_core(handle.read())
     path = os.path.join(folder, "conveyor.sp")

@@ -5,7 +5,7 @@ import os
 import re
 import subprocess
 
-from measure.waves import WaveError, emit
+from measure.waves import WaveError, command_bench, emit
 
 TARGET = 1.1
 STEP = 0.005
@@ -67,9 +67,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.parse_args()
     root = os.getcwd()
-    header, netlist, folder = (os.environ.get(key) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    if not (header and netlist and folder):
-        raise WaveError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
+    header, netlist, folder = command_bench()
     reading = simulate(root, header, netlist, folder, "reading", READING, RESET_CODE)
     code = code_for(reading)
     held = [simulate(root, header, netlist, folder, f"held{index}", condition, code)

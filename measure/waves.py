@@ -15,6 +15,14 @@ def run_folder():
     return folder
 
 
+def command_bench():
+    """The header, netlist and run folder that sign-off gives a command bench."""
+    header, netlist, folder = (os.environ.get(key) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    if not (header and netlist and folder):
+        raise WaveError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
+    return header, netlist, folder
+
+
 def read(path, names, until=None):
     """The columns named, keyed by name, from a file written with wr_singlescale and wr_vecnames."""
     if not os.path.exists(path):

@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from measure.waves import WaveError, read, window
+from measure.waves import WaveError, command_bench, read, window
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -47,3 +47,12 @@ def test_good_file_reads(tmp_path):
     waves = read(str(tmp_path / "run.txt"), ["v(vout)"])
     assert waves["v(vout)"][0] == pytest.approx(1.1)
 
+
+
+def test_command_bench_needs_its_environment(monkeypatch):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.setenv(key, "/somewhere")
+    assert command_bench() == ("/somewhere", "/somewhere", "/somewhere")
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(WaveError):
+        command_bench()

@@ -490,17 +490,22 @@ def plate(x0, y0, x1, y1, slit=None, step=1.5):
     box("MET4", x0, y0, x1, y1)
 
 
+def gate_bar(row, net, y):
+    """A metal 2 bar at y, joined to every gate of the net in the row."""
+    for shape in row["rows"]:
+        for x, gate, centre in shape["gates"]:
+            if gate == net:
+                box("MET1", x - 0.13, min(centre - 0.2, y - 0.16), x + 0.13, max(centre + 0.2, y + 0.16))
+                via1(x, y)
+    box("MET2", row["x0"], y - 0.4, row["x1"], y + 0.4)
+
+
 def draw_array():
     native = array_row("xhigh", "xreplicahigh", 0.0, 1, 27.0)
     top_edge = native["y1"]
     # gn bar and the native's tap stripe
     gn_y = top_edge + 1.2
-    for shape in native["rows"]:
-        for x, net, centre in shape["gates"]:
-            if net == "gn":
-                box("MET1", x - 0.13, centre - 0.2, x + 0.13, gn_y + 0.16)
-                via1(x, gn_y)
-    box("MET2", native["x0"], gn_y - 0.4, native["x1"], gn_y + 0.4)
+    gate_bar(native, "gn", gn_y)
     tap_y = top_edge + 2.4
     tap_row(native["taps"][0] - TAP / 2, native["taps"][-1] + TAP / 2, tap_y, gaps=[0.0])
     for x in native["taps"]:
@@ -516,12 +521,7 @@ def draw_array():
     pfet_top = hvi[1] - RULE["mv_nwell"] - 0.9
     pfet = array_row("xlow", "xreplicalow", pfet_top - DEVICES["xlow"][1], -1, 27.0)
     gp_y = pfet["y0"] - 1.2
-    for shape in pfet["rows"]:
-        for x, net, centre in shape["gates"]:
-            if net == "gp":
-                box("MET1", x - 0.13, gp_y - 0.16, x + 0.13, centre + 0.2)
-                via1(x, gp_y)
-    box("MET2", pfet["x0"], gp_y - 0.4, pfet["x1"], gp_y + 0.4)
+    gate_bar(pfet, "gp", gp_y)
     for x in pfet["taps"]:
         tap_column(x, pfet["y0"], pfet["y1"])
         box("NSDM", x - TAP / 2 - 0.25, pfet["y0"] - 0.25, x + TAP / 2 + 0.25, pfet["y1"] + 0.25)
