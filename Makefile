@@ -21,7 +21,7 @@ sizes: tables
 	for script in tools/size_*.py; do PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 $$script || exit 1; done
 
 # whole circuit at tt: mean output, switching frequency in both ranges, inductor share, efficiency
-typical: venv
+typical: venv layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim $(CONFIG) system efficiency --corner tt --out build/typical
 
 pytest: venv
@@ -40,11 +40,11 @@ signoff: venv layout
 test: pytest signoff
 
 # en falling at 15 mA and right after the step back, at tt
-shutdown: venv
+shutdown: venv layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim $(CONFIG) shutdown --corner tt --at shutdown_case=0,1 --out build/shutdown
 
 # the sensing chain's own delay, with the feed-forward out, in both ranges at every corner
-delay: venv
+delay: venv layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim $(CONFIG) delay --corner tt,ss_cold,ff_hot --at range_sel=0,1 --out build/delay
 
 # each block's shortest bench at the crossings of supply, temperature and process, outside CI

@@ -15,7 +15,7 @@ xreplicalow vss gp x vout sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5
 + ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * conveyor standing bias, 2.5 uA a unit
-* Long sources at half the pbias unit's W/L keep their mismatch under 1% of the lower trip
+* Long sources at half the pbias unit's W/L keep their mismatch near 1% of the lower trip
 * of range 1. The x source and the two subtracting sources on sense are one common-centroid group.
 xbiasx x pbias vin vin sky130_fd_pr__pfet_01v8 w=16 l=8
 + ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -11,12 +11,13 @@ import gmid  # noqa: E402
 
 CORNERS = {"tt": ("tt", 1.8), "ss_cold": ("ss", 1.65), "ff_hot": ("ff", 1.95)}
 VOUT = 1.1
-BIAS = 5e-6
+BIAS = 2.5e-6
+Z_UNITS = 2
 RATIO = 200
 INDUCTOR = 47e-6
 TRIPS = {0: (10e-6, 2.5e-6), 1: (5e-6, 1.25e-6)}
-QUIESCENT_UNIT = 0.4e-3 / RATIO
-FORWARD_DELAY = 30e-9
+QUIESCENT_UNIT = 0.6e-3 / RATIO
+FORWARD_DELAY = {0: 36e-9, 1: 15e-9}
 FORWARD_PERIOD = 2e-6
 RES_HIGH_PO = (994.9, 963.0)
 MIM_FF_PER_UM2 = 2.0
@@ -47,34 +48,41 @@ def replica():
 def conveyor():
     print("conveyor error amplifier")
     for corner, (process, supply) in CORNERS.items():
-        pair = at_current(gmid.Device(process, "nfet_01v8", 2.0), BIAS / 2, 20)
-        load = at_current(gmid.Device(process, "pfet_01v8_lvt", 2.0), BIAS / 2, 6)
-        sink = at_current(gmid.Device(process, "nfet_01v8", 1.0), BIAS + TRIPS[0][0], 8)
-        print(f"  {corner}: pair 20/2 gm/ID {pair['gm_id_per_v']:.1f} VGS {pair['vgs_v']:.3f} V, tail at {VOUT - pair['vgs_v']:.2f} V; "
-              f"sink 8/1 VGS {sink['vgs_v']:.3f} V at 15 uA; lvt load VSG {load['vgs_v']:.3f} V leaves "
-              f"{supply - load['vgs_v']:.2f} V on the diode side")
-    offset = math.sqrt(2) * sigma_vt("nfet_01v8", 20, 2)
-    print(f"  pair offset sigma {offset * 1e3:.2f} mV, 3 sigma {3 * offset * 1e3:.2f} mV against 1 mV (a pair of 180 um2 each meets it)")
+        pair = at_current(gmid.Device(process, "nfet_01v8", 4.0), 2.5e-6, 40)
+        load = at_current(gmid.Device(process, "pfet_01v8_lvt", 2.0), 2.5e-6, 4)
+        sink = at_current(gmid.Device(process, "nfet_01v8", 4.0), BIAS + TRIPS[0][0], 16)
+        print(f"  {corner}: pair 40/4 gm/ID {pair['gm_id_per_v']:.1f} VGS {pair['vgs_v']:.3f} V, tail at {VOUT - pair['vgs_v']:.2f} V; "
+              f"sink 16/4 VGS {sink['vgs_v']:.3f} V at {1e6 * (BIAS + TRIPS[0][0]):.1f} uA; lvt load VSG {load['vgs_v']:.3f} V "
+              f"(24/12, from the 2 um table at the same W/L) leaves {supply - load['vgs_v']:.2f} V on the diode side")
+    offset = math.sqrt(2) * sigma_vt("nfet_01v8", 40, 4)
+    print(f"  pair offset sigma {offset * 1e3:.2f} mV, 3 sigma {3 * offset * 1e3:.2f} mV; tools/trip_budget.py gives every term at each trip")
 
 
 def decision():
     print("decision pair")
     for corner, (process, supply) in CORNERS.items():
-        diode = at_current(gmid.Device(process, "pfet_01v8_lvt", 2.0), TRIPS[0][0], 2)
-        print(f"  {corner}: diode 2/2 at 10 uA VSG {diode['vgs_v']:.3f} V, decision node low at {supply - diode['vgs_v']:.2f} V")
-    diode = at_current(gmid.Device("tt", "pfet_01v8_lvt", 2.0), TRIPS[1][1], 2)
-    ratio = sigma_vt("pfet_01v8_lvt", 2, 2) * diode["gm_id_per_v"] * math.sqrt(1 + 1 / 2)
-    node = (1 + 2 + 0.5) * diode["cgg_per_um_f"] * 2
-    print(f"  beta ratio sigma {ratio * 100:.1f}% (budget 2.5%), sense node about {node * 1e15:.0f} fF")
+        diode = at_current(gmid.Device(process, "pfet_01v8", 0.5), Z_UNITS * TRIPS[0][0], 16)
+        print(f"  {corner}: pfet_01v8 diode 16/0.5 at {1e6 * Z_UNITS * TRIPS[0][0]:.0f} uA VSG {diode['vgs_v']:.3f} V, "
+              f"decision node low at {supply - diode['vgs_v']:.2f} V")
+    diode = at_current(gmid.Device("tt", "pfet_01v8", 0.5), Z_UNITS * TRIPS[1][1], 16)
+    ratio = sigma_vt("pfet_01v8", 16, 0.5) * diode["gm_id_per_v"] * math.sqrt(1 + 1 / 2)
+    node = (1 + 2 + 2) * diode["cgg_per_um_f"] * 16
+    print(f"  beta ratio sigma {ratio * 100:.1f}%, sense node about {node * 1e15:.0f} fF")
 
 
 def feed_forward():
     print("delay feed-forward")
-    resistance = RATIO * INDUCTOR / FORWARD_DELAY
-    length = (resistance / 4 - RES_HIGH_PO[1]) / RES_HIGH_PO[0]
-    capacitance = FORWARD_PERIOD / resistance
+    resistance = {setting: RATIO * INDUCTOR / (Z_UNITS * delay) for setting, delay in FORWARD_DELAY.items()}
+    for setting, delay in FORWARD_DELAY.items():
+        bound = (TRIPS[setting][0] - TRIPS[setting][1]) * RATIO * INDUCTOR / 1.95
+        print(f"  range {setting}: R = {RATIO} L / ({Z_UNITS} x {delay * 1e9:.0f} ns) = {resistance[setting] / 1e3:.0f} kohm, "
+              f"under the window's bound of {bound * 1e9:.0f} ns at 1.95 V")
+    strips = {0: resistance[0] / 2, 1: (resistance[1] - resistance[0]) / 2}
+    for setting, value in strips.items():
+        print(f"  {'first' if setting == 0 else 'second'} pair of res_high_po 0.35 um strips: "
+              f"{(value - RES_HIGH_PO[1]) / RES_HIGH_PO[0]:.1f} um each; range 0 shorts the second pair")
+    capacitance = FORWARD_PERIOD / resistance[1]
     side = math.sqrt(capacitance * 1e15 / MIM_FF_PER_UM2)
-    print(f"  R = {RATIO} L / {FORWARD_DELAY * 1e9:.0f} ns = {resistance / 1e3:.0f} kohm, four res_high_po 0.35 um strips of {length:.1f} um")
     print(f"  C = {FORWARD_PERIOD * 1e6:.0f} us / R = {capacitance * 1e12:.1f} pF, cap_mim_m3_1 {side:.0f} um square")
 
 

@@ -3,7 +3,7 @@ natrail core trip points and chain delay
 .include ../../cells/natrail_core.sp
 
 .param supply=1.8
-.param reference=5u
+.param reference=10u
 .param gap=0.3
 .param ramp_start=0 ramp_stop=0
 .param step_a=0 step_b=0 step_c=0 step_d=0
@@ -23,7 +23,7 @@ xpbias pbias pbias vinb vinb sky130_fd_pr__pfet_01v8 w=8 l=2
 inbias vinb nbias 5u
 xnbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=3 l=2
 
-* reference leg
+* reference leg, twice the window edge's replica current, as z is a copy of two
 ireference icmp 0 {reference}
 
 * gate drive as a slow ramp plus steps, gp a fixed gap below gn
@@ -36,7 +36,7 @@ egp gpsource 0 vol='v(gatesource)-gap'
 rgn gatesource gn 10
 rgp gpsource gp 10
 
-xcore vin 0 gn gp vout pbias nbias icmp cmp 0 natrail_core
+xcore vin 0 gn gp vout pbias nbias icmp cmp 0 0 natrail_core
 
 * comparator starts low
 .ic v(xcore.sense)={supply} v(xcore.stage)={supply} v(cmp)=0
@@ -64,7 +64,7 @@ echo "gates for steps: $gates"
 
 foreach range 0 1
   if $range eq 0
-    alterparam reference = 5u
+    alterparam reference = 10u
     let window_high = 2m
     let window_low = 0.5m
     set step_a = $gates[1]
@@ -72,7 +72,7 @@ foreach range 0 1
     set step_c = $gates[3]
     set step_d = $gates[4]
   else
-    alterparam reference = 2.5u
+    alterparam reference = 5u
     let window_high = 1m
     let window_low = 0.25m
     set step_a = $gates[5]
