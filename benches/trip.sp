@@ -4,7 +4,8 @@ natrail comparator trip points
 .include linear.sp
 xota vin_die 0 vref fb ota_out pbias natrail_ota
 
-* 0.05 mA/us moves a trip by under 1% of the 0.25 mA window edge for a chain delay of 50 ns
+* 0.05 mA/us moves a trip by 1% of the 0.25 mA window edge for each 50 ns of chain delay. The
+* extracted chain takes 55 to 80 ns at tt, so the lower trip of range 1 reads up to 1.6% low.
 iload vout 0 pwl(0 -0.3m 2u -0.3m 62u 2.7m 122u -0.3m)
 .ic v(xcore.stage)={vdd}
 

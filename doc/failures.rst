@@ -69,7 +69,7 @@ The first attempt of the second build sized every term of the trip budget other 
 
 Trip budget, second attempt
 ---------------------------
-The design as built. The trip bench's 20 samples a corner keep every upper trip inside 0.91 to 1.16 and every lower trip of range 0 inside 0.86 to 1.29. The lower trip of range 1 misses in 7 of 60 samples (0.70 to 1.47), with a sigma of 12 to 18% of the window against 13 to 20% from the trip budget. The replica unit's own mismatch is 10 to 18% of that trip, so no other term can close it.
+The design as built. The trip bench's 20 samples a corner keep every upper trip inside 0.91 to 1.16 and every lower trip of range 0 inside 0.86 to 1.29. The lower trip of range 1 misses in 7 of 60 samples (0.70 to 1.47), with a sigma of 12 to 18% of the window against 13 to 20% from the trip budget. The replica unit's own mismatch is 10 to 18% of that trip, so no other term can close it. On the extracted core the sign-off run's samples miss in 13 of 120 lower trips, 12 in range 1 and one in range 0 at ss_cold (1.34), where the conveyor's systematic offset puts the mean at 1.14 of the window.
 
 Trip budget, third attempt
 --------------------------
