@@ -64,7 +64,20 @@ Operation
 
 At 15 mA, tt and 1.8 V the converter switches at 2.96 MHz in range 0 and 2.88 MHz in range 1, and the inductor carries 90% and 92% of the load (efficiency bench of the sign-off run, extracted core). The product of window and frequency is fixed by the inductor (An Efficient CMOS LDO-Assisted DC/DC Buck Regulator, Section II, Eq. 3 to 5), so the narrower window of range 1 would switch faster. The sensing chain's delay widens each window, and it now takes 55 to 80 ns at tt (delay bench, extracted core), so both ranges switch near 3 MHz. The system bench prints the delay left after the feed-forward, 40 and 34 ns at the upper and lower trips of range 0 at tt.
 
+.. image:: plots/switching_range0.png
+   :width: 500
+
+.. image:: plots/switching_range1.png
+   :width: 500
+
+The plots are drawn by tools/plot_waves.py from the ripple bench of the sign-off run (tt, 15 mA, extracted core). vout steps at each switching edge, where the inductor's slope changes and the linear stage's current turns.
+
 Below about 2 mA of load the zero-current detector holds the NMOS off once the inductor current has fallen to 1 to 3 mA, and the converter rests between bursts.
+
+.. image:: plots/step_range0.png
+   :width: 500
+
+The plot shows the 0 to 15 mA step and back at tt in range 0 (step bench of the sign-off run, extracted core). Over the corners and both ranges the output deviates by at most 51.8 mV on the step up and 52.3 mV on the step back.
 
 At en rising, natrail_bias starts first and the driver is released once ready rises, 1.0 us after en at tt with no PMOS turn-on before it (startup bench, extracted core). At en falling the PMOS opens at once, the NMOS freewheels until the zero-current detector latches, and active keeps the bias, the linear stage and the detector on for 0.35 us more before the bias turns off.
 

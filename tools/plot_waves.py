@@ -61,9 +61,9 @@ def main():
     for setting in (0, 1):
         switching(os.path.join(spec, "ripple", f"tt_range_sel_{setting}", "waves.txt"),
                   os.path.join(args.out, f"switching_range{setting}.png"), 6e-6, 7e-6,
-                  f"ripple bench, tt, range {setting}, 15 mA, schematic")
+                  f"ripple bench, tt, range {setting}, 15 mA, extracted core")
     step(os.path.join(spec, "step", "tt_range_sel_0", "waves.txt"), os.path.join(args.out, "step_range0.png"),
-         "step bench, tt, range 0, schematic")
+         "step bench, tt, range 0, extracted core")
 
 
 if __name__ == "__main__":
