@@ -1,8 +1,8 @@
 switch stage bench
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../../cells/natrail_power.sp
-.include ../../../cells/natrail_zcd.sp
-.include ../../../cells/natrail_driver.sp
+.include ../../cells/natrail_power.sp
+.include ../../cells/natrail_zcd.sp
+.include ../../cells/natrail_driver.sp
 .temp 27
 .param supply=1.8
 
@@ -108,6 +108,6 @@ print pg_open_delay active_hold active_rise_delay
 meas tran sw_min min v(sw) from=10n to=4100n
 meas tran sw_max max v(sw) from=10n to=4100n
 meas tran detector_current avg vzcd_supply#branch from=1000n to=2290n
-wrdata switch_tt.txt v(sw) v(pg) v(ng) v(cmp) v(zero) v(damp) lind#branch v(xpower.damp_2) v(xpower.damp_1) v(xpower.close_b) i(vhold)
+wrdata ../../build/dev/switch/switch_tt.txt v(sw) v(pg) v(ng) v(cmp) v(zero) v(damp) lind#branch v(xpower.damp_2) v(xpower.damp_1) v(xpower.close_b) i(vhold)
 .endc
 .end
