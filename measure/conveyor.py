@@ -2,10 +2,9 @@
 import argparse
 import os
 import re
-import subprocess
 
 from measure import figures
-from measure.waves import WaveError, command_bench, emit, read
+from measure.waves import WaveError, command_bench, emit, read, run_deck
 
 # linear-stage currents at both trips of each range, so the replica sits at its trip currents
 TRIP_CURRENTS = {"range0_high": 2e-3, "range0_low": 0.5e-3, "range1_high": 1e-3, "range1_low": 0.25e-3}
@@ -78,14 +77,7 @@ def main():
     header, netlist, folder = command_bench()
     with open(netlist) as handle:
         core = open_core(handle.read())
-    path = os.path.join(folder, "conveyor.sp")
-    with open(path, "w") as handle:
-        handle.write(deck(root, header, netlist, core))
-    result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
-    with open(os.path.join(folder, "conveyor.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise WaveError(f"the conveyor run failed; see {folder}/conveyor.log")
+    run_deck(folder, "conveyor", deck(root, header, netlist, core))
     margins = []
     for name in TRIP_CURRENTS:
         data = read(os.path.join(folder, f"{name}.txt"), ["loop_real", "loop_imag"])

@@ -3,9 +3,8 @@ import argparse
 import itertools
 import os
 import re
-import subprocess
 
-from measure.waves import WaveError, command_bench, emit
+from measure.waves import WaveError, command_bench, emit, run_deck
 
 TARGET = 1.1
 STEP = 0.005
@@ -51,14 +50,9 @@ meas tran vout_mean avg v(vout) from={stop - AVERAGE:g} to={stop:g}
 
 
 def simulate(root, header, netlist, folder, name, condition, code):
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(deck(root, header, netlist, condition, code))
-    result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    match = re.search(r"(?m)^vout_mean\s*=\s*(\S+)", result.stdout)
-    if result.returncode != 0 or not match:
+    output = run_deck(folder, name, deck(root, header, netlist, condition, code))
+    match = re.search(r"(?m)^vout_mean\s*=\s*(\S+)", output)
+    if not match:
         raise WaveError(f"the run {name} gave no mean output; see {folder}/{name}.log")
     return float(match[1])
 

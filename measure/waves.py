@@ -1,5 +1,6 @@
 """Waveform files written by ngspice's wrdata, read strictly."""
 import os
+import subprocess
 
 import numpy as np
 
@@ -21,6 +22,19 @@ def command_bench():
     if not (header and netlist and folder):
         raise WaveError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
     return header, netlist, folder
+
+
+def run_deck(folder, name, text):
+    """Write a deck into the run folder, run it in ngspice there and keep its log, failing on an error exit."""
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise WaveError(f"the run {name} failed; see {folder}/{name}.log")
+    return result.stdout
 
 
 def read(path, names, until=None):
