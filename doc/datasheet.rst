@@ -426,7 +426,7 @@ make shutdown runs the shutdown bench at tt, 1.8 V and range 0, with the extract
 Run time
 --------
 
-Analysis time of one run of each bench, with ngspice on one thread a run. The schematic column is from a sign-off run of this design before the core was drawn (natrail_power then held 100 pF of decoupling), and the extracted column from the sign-off run of this tree, which simulates the merged extraction. The analysis adds to 124 CPU-minutes with the schematic core and 156 with the extracted core. make signoff, which draws and extracts the core and runs both sign-off configurations, took 1510 s on 8 cores. .ci/run in a fresh clone took 1532 s and 1604 s on 8 cores, and 167 and 179 CPU-minutes in all, in two runs of this design, as its closing lines print. That is under the 30 minutes and 180 CPU-minutes that a 2-core machine needs to finish CI within two hours, but the second run came within 1.3 CPU-minutes of the bound. The trip bench is the place to cut, with 68 CPU-minutes in 120 runs.
+Analysis time of one run of each bench, with ngspice on one thread a run. The schematic column is from a sign-off run of this design before the core was drawn (natrail_power then held 100 pF of decoupling), and the extracted column from the sign-off run of this tree, which simulates the merged extraction. The analysis adds to 124 CPU-minutes with the schematic core and 156 with the extracted core. make signoff, which draws and extracts the core and runs both sign-off configurations, took 1510 s on 8 cores. .ci/run in a fresh clone took 1532 s, 1604 s and 1670 s on 8 cores, and 167, 179 and 188 CPU-minutes in all, in three runs of this design, as its closing lines print. Every run stayed under 30 minutes, but the third exceeded the 180 CPU-minutes that a 2-core machine needs to finish CI within two hours, and the bound is listed in signoff/pending. The trip bench is the place to cut, with 68 CPU-minutes in 120 runs, and the trim bench next, with 50.
 
 .. list-table::
    :header-rows: 1
