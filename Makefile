@@ -2,8 +2,9 @@ PYTHON ?= python3
 VENV := build/venv
 SIGNOFF := signoff
 CONFIG := signoff/natrail.toml
+JOBS ?= 4
 
-.PHONY: all venv tables sizes typical test pytest layout signoff shutdown delay crossings plots model records clean
+.PHONY: all venv tables sizes typical test pytest layout signoff shutdown delay crossings plots model records substrate loop_capacitance clean
 
 all: test
 
@@ -39,9 +40,17 @@ signoff: venv layout
 
 test: pytest signoff
 
-# en falling at 15 mA and right after the step back, at tt
+# en falling at 15 mA and right after the step back, at every corner
 shutdown: venv layout
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim $(CONFIG) shutdown --corner tt --at shutdown_case=0,1 --out build/shutdown
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim $(CONFIG) shutdown --corner tt,ss_cold,ff_hot --at shutdown_case=0,1 -j $(JOBS) --out build/shutdown
+
+# ripple at 15 mA with the substrate link between the grounds at 10 ohm, as drawn (500 ohm) and open
+substrate: venv layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim $(CONFIG) ripple --corner tt,ss_cold --at range_sel=0,1 --at substrate_ohm=10,500,1e9 -j $(JOBS) --out build/substrate
+
+# the linear loop's phase margin with 50, 100 and 200 pF outside, at every corner
+loop_capacitance: venv layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim $(CONFIG) loop --corner tt,ss_cold,ff_hot --at iload=0,15m --at cext=50p,100p,200p -j $(JOBS) --out build/loop_capacitance
 
 # the sensing chain's own delay, with the feed-forward out, in both ranges at every corner
 delay: venv layout
@@ -63,7 +72,6 @@ records: venv layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 tools/model_records.py --model build/model_records/model --transistors build/model_records/transistors | tee build/model_records/records.txt
 
 # each block's shortest bench at the crossings of supply, temperature and process, outside CI
-JOBS ?= 4
 crossings: venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 tools/crossings.py -j $(JOBS)
 

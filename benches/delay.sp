@@ -2,10 +2,10 @@ natrail sensing chain delay
 .param range_sel=0 trim_code=8 cext=20p
 .include board.sp
 .include linear.sp
-xota vin_die 0 vref fb ota_out pbias natrail_ota
+xota vin_die vss_die vref fb ota_out pbias natrail_ota
 
 * the linear current rises at 23 mA/us through the upper edge and falls at 15 mA/us through the lower edge
-iload vout 0 pwl(0 {1.2m*(1-0.5*range_sel)} 1u {1.2m*(1-0.5*range_sel)} 1.1u {3.5m*(1-0.5*range_sel)} 1.5u {3.5m*(1-0.5*range_sel)} 1.7u 0 3u 0)
+iload vout vss_die pwl(0 {1.2m*(1-0.5*range_sel)} 1u {1.2m*(1-0.5*range_sel)} 1.1u {3.5m*(1-0.5*range_sel)} 1.5u {3.5m*(1-0.5*range_sel)} 1.7u 0 3u 0)
 .ic v(xcore.stage)={vdd} v(xcore.sense)={vdd}
 
 .control

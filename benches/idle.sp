@@ -4,17 +4,17 @@ natrail input current at zero load
 .include inductor.sp
 .include ../cells/natrail.sp
 
-xdut vin_die 0 vout sw vref iref en range trim0 trim1 trim2 trim3 natrail
+xdut vin_die vss_die pgnd_die vout sw vref iref en range trim0 trim1 trim2 trim3 natrail
 
 ven en_source 0 {vdd}
-iload vout 0 {iload}
+iload vout vss_die {iload}
 
 .ic v(xdut.xcore.stage)={vdd} v(xdut.xdriver.hold)={vdd} v(xdut.xdriver.hold_b)=0
 
 .option interp
 .control
 set num_threads=1
-save v(vout) v(vin) i(lbond_vin)
+save v(vout) v(vss_die) i(lbond_vin)
 tran 0.5n 3u
 rusage time
 meas tran iin_avg avg i(lbond_vin) from=2u to=3u

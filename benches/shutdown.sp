@@ -4,29 +4,30 @@ natrail shutdown under load
 .include inductor.sp
 .include ../cells/natrail.sp
 
-xdut vin_die 0 vout sw vref iref en range trim0 trim1 trim2 trim3 natrail
+xdut vin_die vss_die pgnd_die vout sw vref iref en range trim0 trim1 trim2 trim3 natrail
 
 * case 0 opens en at 15 mA. Case 1 steps the load back to zero at 5 us and opens en 0.2 us later,
 * with most of the load current still in the inductor.
 ven en_source 0 pwl(0 {vdd} {5u + 0.2u*shutdown_case} {vdd} {5.001u + 0.2u*shutdown_case} 0)
-bload vout 0 i=15m*min(max(v(vout),0)/0.9,1)*min(max((15.1u - 10u*shutdown_case - time)/100n,0),1)
+bload vout vss_die i=15m*min(max(v(vout,vss_die),0)/0.9,1)*min(max((15.1u - 10u*shutdown_case - time)/100n,0),1)
 
 .ic v(xdut.xcore.stage)={vdd} v(xdut.xdriver.hold)={vdd} v(xdut.xdriver.hold_b)=0
 
 .option interp
 .control
 set num_threads=1
-save v(vout) v(sw) v(en) i(linductor) v(xdut.active)
+save v(vout) v(vss_die) v(sw) v(en) i(linductor) v(xdut.active)
 tran 0.5n 8u
 rusage time
-meas tran vout_max_v max v(vout) from=4.5u to=8u
-meas tran vout_min_v min v(vout) from=4.5u to=6u
+let output = v(vout) - v(vss_die)
+meas tran vout_max_v max output from=4.5u to=8u
+meas tran vout_min_v min output from=4.5u to=6u
 meas tran sw_max_v max v(sw) from=4.5u to=8u
 meas tran sw_min_v min v(sw) from=4.5u to=8u
 meas tran inductor_at_en_a find i(linductor) when v(en)=0.9 fall=1
 meas tran active_off_s when v(xdut.active)=0.9 fall=1
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(vout) v(sw) v(en) i(linductor) v(xdut.active)
+wrdata waves.txt output v(sw) v(en) i(linductor) v(xdut.active)
 .endc
 .end

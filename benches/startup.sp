@@ -4,11 +4,11 @@ natrail start-up from enable
 .include inductor.sp
 .include ../cells/natrail.sp
 
-xdut vin_die 0 vout sw vref iref en range trim0 trim1 trim2 trim3 natrail
+xdut vin_die vss_die pgnd_die vout sw vref iref en range trim0 trim1 trim2 trim3 natrail
 
 ven en_source 0 pwl(0 0 0.5u 0 0.501u {vdd})
 * the load draws its current only once the rail is up, as a powered circuit does
-bload vout 0 i={iload}*min(max(v(vout),0)/0.9,1)
+bload vout vss_die i={iload}*min(max(v(vout,vss_die),0)/0.9,1)
 
 .ic v(xdut.xcore.stage)={vdd} v(xdut.xdriver.hold)={vdd} v(xdut.xdriver.hold_b)=0
 

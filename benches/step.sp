@@ -4,22 +4,23 @@ natrail load step 0 to 15 mA and back
 .include inductor.sp
 .include ../cells/natrail.sp
 
-xdut vin_die 0 vout sw vref iref en range trim0 trim1 trim2 trim3 natrail
+xdut vin_die vss_die pgnd_die vout sw vref iref en range trim0 trim1 trim2 trim3 natrail
 
 ven en_source 0 {vdd}
 * 100 ns edges, up at 1 us and back at 5 us once the inductor carries the load
-iload vout 0 pwl(0 0 1u 0 1.1u 15m 5u 15m 5.1u 0)
+iload vout vss_die pwl(0 0 1u 0 1.1u 15m 5u 15m 5.1u 0)
 
 .ic v(xdut.xcore.stage)={vdd} v(xdut.xdriver.hold)={vdd} v(xdut.xdriver.hold_b)=0
 
 .option interp
 .control
 set num_threads=1
-save v(vout) v(sw) @iload[current]
+save v(vout) v(vss_die) v(sw) @iload[current]
 tran 0.5n 8u
 rusage time
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(vout) v(sw) @iload[current]
+let output = v(vout) - v(vss_die)
+wrdata waves.txt output v(sw) @iload[current]
 .endc
 .end

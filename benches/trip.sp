@@ -2,7 +2,7 @@ natrail comparator trip points
 .param range_sel=0 trim_code=8 cext=0
 .include board.sp
 .include linear.sp
-xota vin_die 0 vref fb ota_out pbias natrail_ota
+xota vin_die vss_die vref fb ota_out pbias natrail_ota
 
 * load ramp, fast outside 0.4 to 1.6 of each window current
 * Through those stretches the ramp moves 0.4% of the window current a microsecond. Near a trip the
@@ -12,7 +12,7 @@ xota vin_die 0 vref fb ota_out pbias natrail_ota
 * A DC sweep would give the static trips directly, but in the HSPICE compatibility that sign-off sets
 * for this kit ngspice solves each point of a DC sweep afresh, and the comparator then takes either
 * state inside its hysteresis. The static values above come from a DC sweep run without it.
-iload vout 0 pwl(0 0 2u {0.4m*(2-range_sel)} 302u {1.6m*(2-range_sel)}
+iload vout vss_die pwl(0 0 2u {0.4m*(2-range_sel)} 302u {1.6m*(2-range_sel)}
 + 304u {0.4m*(2-range_sel)} 604u {0.1m*(2-range_sel)})
 .ic v(xcore.stage)={vdd}
 

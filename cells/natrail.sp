@@ -1,14 +1,19 @@
-.subckt natrail vin vss vout sw vref iref en range trim0 trim1 trim2 trim3
+.subckt natrail vin vss pgnd vout sw vref iref en range trim0 trim1 trim2 trim3 substrate=500
 
 xbias vin vss iref active range pbias nbias icmp ready natrail_bias
 xota vin vss vref fb ota_out pbias natrail_ota
 xlshift vin vss ota_out gn gp pbias nbias active natrail_lshift
 xcore vin vss gn gp vout pbias nbias icmp cmp pmos_on range natrail_core
 xzcd vin vss sw ng pbias nbias zero natrail_zcd
-xdriver vin vss en ready cmp zero pg ng active pmos_on damp natrail_driver
-xpower vin vss sw pg ng vout damp natrail_power
+xdriver vin vss pgnd en ready cmp zero pg ng active pmos_on damp natrail_driver
+xpower vin vss pgnd sw pg ng vout damp natrail_power
 xdivider vin vss vout fb trim0 trim1 trim2 trim3 natrail_divider
 xcout vout vss natrail_cout
+
+* substrate between the grounds
+* The power switches' p-taps on pgnd and the analog blocks' on vss share one substrate. The
+* datasheet reasons the default from the planned distance between the power switches and the core.
+rsubstrate pgnd vss {substrate}
 
 * wire estimates
 * The bias nets run to every block. The core's own nets come from its extraction.

@@ -1,4 +1,4 @@
-.subckt natrail_driver vin vss en ready cmp zero pg ng active pmos_on damp
+.subckt natrail_driver vin vss pgnd en ready cmp zero pg ng active pmos_on damp
 
 * input inverters
 xen_b_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
@@ -68,13 +68,15 @@ xn_drive_p2 n_drive_b hold_b vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15
 xn_drive_p3 n_drive_b pmos_off vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.15
 
 * pg buffer, taper 3.8 into 2.5 pF
+* The last stages of both buffers return to pgnd with the power NMOS, so their crowbar and
+* gate-charge currents stay out of the analog ground.
 xpg_1n pg_1 p_drive_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 xpg_1p pg_1 p_drive_b vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2
 xpg_2n pg_2 pg_1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=3
 xpg_2p pg_2 pg_1 vin vin sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=6
 xpg_3n pmos_on pg_2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=14
 xpg_3p pmos_on pg_2 vin vin sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=28
-xpg_4n pg pmos_on vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=43 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpg_4n pg pmos_on pgnd pgnd sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=43 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpg_4p pg pmos_on vin vin sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=85 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ng buffer, taper 3.4 into 0.4 pF
@@ -82,7 +84,7 @@ xng_1n ng_1 n_drive_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
 xng_1p ng_1 n_drive_b vin vin sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=2
 xng_2n ng_2 ng_1 vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 m=2
 xng_2p ng_2 ng_1 vin vin sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 m=4
-xng_3n ng ng_2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xng_3n ng ng_2 pgnd pgnd sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xng_3p ng ng_2 vin vin sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ring damping arm, damp = and(hold, request_b)

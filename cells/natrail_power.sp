@@ -1,9 +1,10 @@
-.subckt natrail_power vin vss sw pg ng vout damp
+.subckt natrail_power vin vss pgnd sw pg ng vout damp
 * 464 fingers give 1.75 ohm at ss, -40 C, VSG = 1.65 V
 xhigh sw pg vin vin sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=464 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 86 fingers give 1.75 ohm at ss, -40 C, VGS = 1.65 V. The NMOS is kept near 2 ohm, not
 * smaller, because the detector resolves its sw voltage in millivolts.
-xlow sw ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=86 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The NMOS returns to pgnd, which has bond wires of its own, so its edges stay out of vss.
+xlow sw ng pgnd pgnd sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=86 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * local supply decoupling
 * The PMOS draws up to 20 mA in 1 ns edges through the vin bond wire. Without 100 pF here the supply
 * bounce reaches the linear stage's drains and bias and puts 70 mV spikes on vout. The drawn core

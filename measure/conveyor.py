@@ -50,13 +50,13 @@ def deck(root, header, netlist, core):
 .param range_sel=0 trim_code=8 cext=20p
 .include {bench}/board.sp
 {linear}
-xota vin_die 0 vref fb ota_out pbias natrail_ota
+xota vin_die vss_die vref fb ota_out pbias natrail_ota
 
 * loop break at the pair's x gate closes at dc only
 lbreak x xgate 1g
 cinject inject xgate 1
 vinject inject 0 dc 0 ac 1
-iload vout 0 dc 0
+iload vout vss_die dc 0
 .ic v(xcore.stage)={{vdd}}
 
 .control

@@ -112,10 +112,10 @@ def model_deck(root, program, osdi):
 .include {bench}/board.sp
 .include {bench}/inductor.sp
 
-nmodel vin_die 0 vout sw vref iref en_pin range_pin trim0_pin trim1_pin trim2_pin trim3_pin natrail
+nmodel vin_die vss_die pgnd_die vout sw vref iref en_pin range_pin trim0_pin trim1_pin trim2_pin trim3_pin natrail
 .model natrail natrail_model
 * a resistive load, so that vout falls to zero once en is low
-rload vout 0 {LOAD_OHMS}
+rload vout vss_die {LOAD_OHMS}
 .option method=gear
 
 * the board's own control sources are left idle, since the register drives the pins

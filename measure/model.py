@@ -54,14 +54,14 @@ def linear_preamble(root, header, netlist, setting, title):
 .param range_sel={setting} trim_code=8 cext=20p
 .include {root}/benches/board.sp
 {linear_text(root)}
-xota vin_die 0 vref fb ota_out pbias natrail_ota
+xota vin_die vss_die vref fb ota_out pbias natrail_ota
 """
 
 
 def linear_deck(root, header, netlist, setting):
     return linear_preamble(root, header, netlist, setting, "natrail linear stage for the model") + f"""vpmos pmos_drive 0 dc 0 ac 0
 rpmos pmos_drive pmos_on 1k
-iload vout 0 dc {MID_WINDOW[setting]} ac 1
+iload vout vss_die dc {MID_WINDOW[setting]} ac 1
 .nodeset v(xcore.stage)={{vdd}}
 
 .control
@@ -147,7 +147,7 @@ def forward_deck(root, header, netlist, setting, vdd, parameters, forward, waves
     return linear_preamble(root, header, netlist, setting, "natrail feed-forward in operation") + f"""* pmos_on starts at its mean, vout, so the blocking capacitor starts charged as in operation
 vpmos pmos_drive 0 pwl({levels})
 rpmos pmos_drive pmos_on 1k
-iload vout 0 pwl({points})
+iload vout vss_die pwl({points})
 .ic v(xcore.stage)={{vdd}} v(xcore.sense)={{vdd}}
 
 .control
@@ -195,7 +195,7 @@ vdamp damp_source 0 0
 rdamp damp_source damp 1k
 vout vout 0 1.1
 vsw sw 0 {vdd - 0.05:g}
-xpower vin 0 sw pg ng vout damp natrail_power
+xpower vin 0 0 sw pg ng vout damp natrail_power
 
 .control
 set num_threads=1
@@ -322,10 +322,10 @@ def model_deck(root, osdi, parameters, setting, vdd, temperature, load=LOAD, sto
 .temp {temperature:g}
 .include {root}/benches/board.sp
 .include {root}/benches/inductor.sp
-nmodel vin_die 0 vout sw vref iref en range trim0 trim1 trim2 trim3 natrail
+nmodel vin_die vss_die pgnd_die vout sw vref iref en range trim0 trim1 trim2 trim3 natrail
 .model natrail natrail_model {instance(parameters, setting)}
 ven en_source 0 {{vdd}}
-iload vout 0 {{iload}}
+iload vout vss_die {{iload}}
 
 .option method=gear
 .control
@@ -333,10 +333,12 @@ pre_osdi {osdi}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(sw) v(vin) i(lbond_vin) i(linductor) @iload[current]
+save v(vout) v(vss_die) v(sw) v(board) i(lbond_vin) i(linductor) @iload[current]
 tran 0.5n {stop:g}
 rusage time
-wrdata {waves} v(vout) v(sw) v(vin) i(lbond_vin) i(linductor) @iload[current]
+let output = v(vout) - v(vss_die)
+let supply = v(board)
+wrdata {waves} output v(sw) supply i(lbond_vin) i(linductor) @iload[current]
 .endc
 .end
 """

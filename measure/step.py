@@ -7,7 +7,7 @@ from measure.waves import emit, read, run_folder, window
 
 
 def deviations(waves, up, down, settle, stop):
-    time, vout = waves["scale"], waves["v(vout)"]
+    time, vout = waves["scale"], waves["output"]
     before_up = figures.mean_between(time, vout, up - settle, up)
     before_down = figures.mean_between(time, vout, down - settle, down)
     return (figures.deviation(time, vout, before_up, up, down),
@@ -15,10 +15,10 @@ def deviations(waves, up, down, settle, stop):
 
 
 def measure(path, up, down, rest, stop, before):
-    waves = read(path, ["v(vout)"], until=stop)
+    waves = read(path, ["output"], until=stop)
     waves = window(waves, up - before, stop)
     dev_up, dev_down = deviations(waves, up, down, before, stop)
-    rest_pp = figures.peak_to_peak_between(waves["scale"], waves["v(vout)"], rest, stop)
+    rest_pp = figures.peak_to_peak_between(waves["scale"], waves["output"], rest, stop)
     return {"dev_up_mv": 1e3 * dev_up, "dev_down_mv": 1e3 * dev_down, "rest_pp_mv": 1e3 * rest_pp}
 
 

@@ -7,7 +7,7 @@ import numpy as np
 from measure import figures
 from measure.waves import WaveError, emit, read, run_folder, window
 
-COLUMNS = ["v(vout)", "v(sw)", "v(vin)", "i(lbond_vin)", "i(linductor)", "@iload[current]"]
+COLUMNS = ["output", "v(sw)", "supply", "i(lbond_vin)", "i(linductor)", "@iload[current]"]
 WINDOW = {0: (2e-3, 0.5e-3), 1: (1e-3, 0.25e-3)}
 
 
@@ -54,7 +54,7 @@ def effective_delays(time, linear, sw, level, high, low):
 def measure(path, start, stop, setting):
     waves = window(read(path, COLUMNS, until=stop), start, stop)
     time = waves["scale"]
-    vout, sw, vin = waves["v(vout)"], waves["v(sw)"], waves["v(vin)"]
+    vout, sw, vin = waves["output"], waves["v(sw)"], waves["supply"]
     inductor, load = waves["i(linductor)"], waves["@iload[current]"]
     level = 0.5 * float(np.mean(vin))
     first, last = figures.whole_cycles(time, sw, level)

@@ -32,17 +32,18 @@ def deck(root, header, netlist, condition, code):
 .include {root}/cells/natrail.sp
 .temp {condition['temp']}
 .param vdd={condition['vdd']} range_sel=0 trim_code={code} iload={condition['iload']} cext=20p
-xdut vin_die 0 vout sw vref iref en range trim0 trim1 trim2 trim3 natrail
+xdut vin_die vss_die pgnd_die vout sw vref iref en range trim0 trim1 trim2 trim3 natrail
 ven en_source 0 {{vdd}}
-iload vout 0 {{iload}}
+iload vout vss_die {{iload}}
 .ic v(xdut.xcore.stage)={{vdd}} v(xdut.xdriver.hold)={{vdd}} v(xdut.xdriver.hold_b)=0
 .option interp
 .control
 set num_threads=1
-save v(vout)
+save v(vout) v(vss_die)
 tran 1n {stop:g}
 rusage time
-meas tran vout_mean avg v(vout) from={stop - AVERAGE:g} to={stop:g}
+let output = v(vout) - v(vss_die)
+meas tran vout_mean avg output from={stop - AVERAGE:g} to={stop:g}
 .endc
 .end
 """

@@ -1,9 +1,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module natrail_model(vin, vss, vout, sw, vref, iref, en, range, trim0, trim1, trim2, trim3);
-inout vin, vss, vout, sw, vref, iref, en, range, trim0, trim1, trim2, trim3;
-electrical vin, vss, vout, sw, vref, iref, en, range, trim0, trim1, trim2, trim3;
+module natrail_model(vin, vss, pgnd, vout, sw, vref, iref, en, range, trim0, trim1, trim2, trim3);
+inout vin, vss, pgnd, vout, sw, vref, iref, en, range, trim0, trim1, trim2, trim3;
+electrical vin, vss, pgnd, vout, sw, vref, iref, en, range, trim0, trim1, trim2, trim3;
 
 // Every state below is an internal node whose voltage is the state itself, settling as
 // time * d(state)/dt = target - state. Currents in the sensing chain are carried in uA.
@@ -58,6 +58,7 @@ electrical amplified, drive, sensed, average, state, driven, zero, blank, held, 
 (* type="instance" *) parameter real izcd = 2e-3 from (0:inf);
 (* type="instance" *) parameter real zcd_width = 0.1e-3 from (0:inf);
 (* type="instance" *) parameter real blank_time = 3e-9 from (0:inf);
+(* type="instance" *) parameter real substrate = 500 from (0:inf);          // pgnd to vss through the substrate
 (* type="instance" *) parameter real logic_width = 0.05 from (0:inf);
 
 analog function real settle;
@@ -117,14 +118,15 @@ analog begin
     low_side = settle(20*(0.4 - V(driven)))*settle(20*(0.5 - V(zero)));
     damp = settle(20*(V(closed) - 0.5));
     I(vin, sw) <+ high_side*V(vin, sw)/ron_p;
-    I(sw, vss) <+ low_side*V(sw, vss)/ron_n;
+    I(sw, pgnd) <+ low_side*V(sw, pgnd)/ron_n;
     I(sw, vout) <+ damp*V(sw, vout)/rdamp;
-    I(sw, vss) <+ ddt(c_sw*V(sw, vss));
+    I(sw, pgnd) <+ ddt(c_sw*V(sw, pgnd));
+    I(pgnd, vss) <+ V(pgnd, vss)/substrate;
 
     // body diodes
-    body_n = diode_is*(limexp(V(vss, sw)/(diode_n*$vt)) - 1);
+    body_n = diode_is*(limexp(V(pgnd, sw)/(diode_n*$vt)) - 1);
     body_p = diode_is*(limexp(V(sw, vin)/(diode_n*$vt)) - 1);
-    I(vss, sw) <+ body_n;
+    I(pgnd, sw) <+ body_n;
     I(sw, vin) <+ body_p;
 
     // shutdown hold
@@ -181,7 +183,7 @@ analog begin
     // The detector is blanked for a few ns after the NMOS turns on, while sw falls.
     I(blank) <+ V(blank) - low_side;
     I(blank) <+ ddt(blank_time*V(blank));
-    freewheel = low_side*V(vss, sw)/ron_n + body_n;
+    freewheel = low_side*V(pgnd, sw)/ron_n + body_n;
     detect = settle(20*(0.4 - V(driven)))
            * settle(6*(settle(20*(V(blank) - 0.5))*settle((izcd - freewheel)/zcd_width) + V(zero) - 0.5));
 

@@ -97,7 +97,7 @@ def test_deviation_both_signs():
     vout = np.full_like(time, 1.1)
     vout[(time > 1e-6) & (time < 1.2e-6)] = 1.04
     vout[(time > 3e-6) & (time < 3.1e-6)] = 1.19
-    waves = {"scale": time, "v(vout)": vout}
+    waves = {"scale": time, "output": vout}
     up, down = step.deviations(waves, 1e-6, 3e-6, 0.5e-6, 4e-6)
     assert up == pytest.approx(0.06, abs=1e-6)
     assert down == pytest.approx(0.09, abs=1e-6)
@@ -108,7 +108,7 @@ def rest_waves(stop=8e-6):
     time = np.arange(0.0, stop + 0.25e-9, 0.5e-9)
     vout = 1.1 + 2.1e-3 * np.sin(2 * np.pi * 12.4e6 * time)
     vout[(time > 5.1e-6) & (time < 5.3e-6)] -= 0.03
-    return {"time": time, "v(vout)": vout}
+    return {"time": time, "output": vout}
 
 
 def test_rest_peak_to_peak_known(tmp_path):

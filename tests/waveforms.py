@@ -24,9 +24,9 @@ def buck(stop=8e-6, step=0.5e-9, frequency=5e6, ripple=0.012, vin=1.8, vout=1.1,
     linear = np.where(phase < 0.4, peak - swing * phase / 0.4, valley + swing * (phase - 0.4) / 0.6)
     triangle = np.where(phase < 0.5, 2 * phase, 2 - 2 * phase) - 0.5
     columns = {
-        "v(vout)": vout + ripple * triangle,
+        "output": vout + ripple * triangle,
         "v(sw)": np.where(phase < 0.4, vin, 0.0),
-        "v(vin)": np.full_like(time, vin),
+        "supply": np.full_like(time, vin),
         "i(lbond_vin)": np.full_like(time, supply),
         "i(linductor)": load - linear,
         "@iload[current]": np.full_like(time, load),

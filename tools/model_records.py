@@ -21,7 +21,7 @@ LOADS = [0.5e-3, 1e-3, 2e-3, 3e-3, 5e-3, 7.5e-3, 10e-3, 12.5e-3, 15e-3]
 SUPPLIES = [1.65, 1.8, 1.95]
 # bursts at light load repeat every few microseconds, so the mean is taken over 10 us
 STOP, START = 20e-6, 10e-6
-COLUMNS = ["v(vout)", "v(vin)", "i(lbond_vin)", "@iload[current]"]
+COLUMNS = ["output", "supply", "i(lbond_vin)", "@iload[current]"]
 
 
 def printed(path):
@@ -40,8 +40,8 @@ def model_log(run, setting, vdd):
 
 def summary(path, start, stop):
     waves = window(read(path, COLUMNS, until=stop), start, stop)
-    time, vout = waves["scale"], waves["v(vout)"]
-    efficiency = figures.efficiency(time, vout * waves["@iload[current]"], waves["v(vin)"] * waves["i(lbond_vin)"], start, stop)
+    time, vout = waves["scale"], waves["output"]
+    efficiency = figures.efficiency(time, vout * waves["@iload[current]"], waves["supply"] * waves["i(lbond_vin)"], start, stop)
     return {"eff_pct": efficiency, "ripple_mv": 1e3 * figures.peak_to_peak(vout),
             "vout_v": figures.mean_between(time, vout, start, stop)}
 

@@ -25,12 +25,12 @@ def finish(figure, axes, title, out):
 
 
 def switching(path, out, start, stop, title):
-    waves = read(path, ["v(vout)", "v(sw)", "i(linductor)", "@iload[current]"])
+    waves = read(path, ["output", "v(sw)", "i(linductor)", "@iload[current]"])
     time = waves["scale"]
     keep = (time >= start) & (time <= stop)
     micro = 1e6 * time[keep]
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6.4, 5.2))
-    axes[0].plot(micro, waves["v(vout)"][keep], linewidth=0.8)
+    axes[0].plot(micro, waves["output"][keep], linewidth=0.8)
     axes[0].set_ylabel("vout (V)")
     axes[1].plot(micro, 1e3 * waves["i(linductor)"][keep], linewidth=0.8, label="inductor")
     axes[1].plot(micro, 1e3 * (waves["@iload[current]"] - waves["i(linductor)"])[keep], linewidth=0.8, label="linear stage")
@@ -42,10 +42,10 @@ def switching(path, out, start, stop, title):
 
 
 def step(path, out, title):
-    waves = read(path, ["v(vout)", "@iload[current]"])
+    waves = read(path, ["output", "@iload[current]"])
     micro = 1e6 * waves["scale"]
     figure, axes = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.0))
-    axes[0].plot(micro, waves["v(vout)"], linewidth=0.8)
+    axes[0].plot(micro, waves["output"], linewidth=0.8)
     axes[0].set_ylabel("vout (V)")
     axes[1].plot(micro, 1e3 * waves["@iload[current]"], linewidth=0.8)
     axes[1].set_ylabel("load (mA)")

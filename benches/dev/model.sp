@@ -4,11 +4,11 @@ natrail behavioural model in the whole-circuit set-up
 .include ../inductor.sp
 
 * an OSDI instance's name starts with n, and pre_osdi loads the model before the netlist is read
-nmodel vin_die 0 vout sw vref iref en range trim0 trim1 trim2 trim3 natrail
+nmodel vin_die vss_die pgnd_die vout sw vref iref en range trim0 trim1 trim2 trim3 natrail
 .model natrail natrail_model
 
 ven en_source 0 {vdd}
-iload vout 0 {iload}
+iload vout vss_die {iload}
 
 .options method=gear
 .control
