@@ -44,9 +44,11 @@ test: pytest signoff
 shutdown: venv layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim $(CONFIG) shutdown --corner tt,ss_cold,ff_hot --at shutdown_case=0,1 -j $(JOBS) --out build/shutdown
 
-# ripple at 15 mA with the substrate link between the grounds at 10 ohm, as drawn (500 ohm) and open
+# ripple at 15 mA with the substrate link between the grounds at 10 ohm, at the netlist's 500 ohm and open,
+# at tt in range 0 and at ss_cold in range 1
 substrate: venv layout
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim $(CONFIG) ripple --corner tt,ss_cold --at range_sel=0,1 --at substrate_ohm=10,500,1e9 -j $(JOBS) --out build/substrate
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim $(CONFIG) ripple --corner tt --at range_sel=0 --at substrate_ohm=10,500,1e9 -j $(JOBS) --out build/substrate/tt
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim $(CONFIG) ripple --corner ss_cold --at range_sel=1 --at substrate_ohm=10,500,1e9 -j $(JOBS) --out build/substrate/ss_cold
 
 # the linear loop's phase margin with 50, 100 and 200 pF outside, at every corner
 loop_capacitance: venv layout

@@ -20,6 +20,8 @@ After the detector has latched, the inductor would ring with the switch node's 3
 
 The divider is a 100 kohm res_high_po string with 16 taps of 0.5% of vout, selected by a four-level nfet tree mux. Code 8 gives 1.1 V. Its feed-forward and shunt capacitors cancel the divider pole and set the loop's crossover near 22 MHz. natrail_cout is 10 pF of cap_mim_m3_1. natrail_power carries 200 pF of cap_mim_m3_1 across vin and vss as local decoupling, and 300 pF more through 2 ohm of res_generic_po, which damps the ring of the decoupling with the vin bond wire. The drawn core couples vin to vout by about 1 pF between its plates, which is why the decoupling is 200 pF rather than 100 pF.
 
+natrail has two grounds. vss returns the analog blocks, natrail_cout, the vin decoupling with its damper, and the load, so that the loop of the on-phase current (decoupling, PMOS, inductor, load) closes on the die. pgnd returns the power NMOS and the last stage of each gate buffer, so that their edge currents stay out of vss. Each ground has bond wires of its own. The two share the substrate, which the top-level netlist models as a resistor between them (the subcircuit parameter substrate, 500 ohm by default). Two rows of p+ taps facing each other over a length L of 300 um at a distance d of 100 um, each w = 1 um wide, in a substrate of about 10 ohm cm give rho/(pi L) ln(2d/w), about 560 ohm. The kit gives no substrate resistivity, so 10 ohm cm is an assumption, and the power switches are not drawn yet, so the distance is the planned one.
+
 Block diagram
 -------------
 
@@ -55,7 +57,10 @@ Ports
      - 1.65 to 1.95 V
    * - vss
      - ground
-     - substrate and every NMOS source
+     - analog ground: substrate, bias, OTA, level shifter, core, divider, detector and the decoupling's return
+   * - pgnd
+     - ground
+     - power ground: the power NMOS's source and body and the driver's last stages, on bond wires of its own
    * - vout
      - inout
      - 1.1 V rail, inductor return and load
@@ -92,12 +97,14 @@ Every row of the electrical characteristics holds under the conditions below, wh
      - value
    * - input voltage vin
      - 1.65 to 1.95 V, from a board supply with 1 uF (0.1 ohm) of decoupling, 1 nH and 0.05 ohm of bond wire
+   * - grounds
+     - vss and pgnd each on 1 nH and 0.05 ohm of bond wire to the board's ground. Each pad has 1 pF to the die's vss (sw's to pgnd), and the die couples to the grounded paddle through 5 pF and 5 ohm
    * - junction temperature
      - -40 to 105 C
    * - load on vout
-     - 0 to 15 mA
+     - 0 to 15 mA, returned to the die's vss, against which every output figure is taken
    * - inductor
-     - 47 uH with 3 ohm in series, 1 nH of bond wire at each end and 2 pF of pad on sw. Only the nominal value was simulated, so no tolerance of the inductor is covered
+     - 47 uH with 3 ohm in series, 1 nH of bond wire at each end and 1 pF of pad and 1 pF of board trace on sw. Only the nominal value was simulated, so no tolerance of the inductor is covered
    * - capacitance on vout outside the IP
      - 0 to 20 pF of pad, board and load. Every bench places 20 pF, and the loop bench also runs with none
    * - vref

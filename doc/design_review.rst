@@ -146,3 +146,46 @@ Cases of the second review
      - Range 1 switches near 7 MHz, not 12 MHz, because the loop delay widens the window. No row shows it.
      - A feed-forward from the driver's PMOS-on node into the z cascode subtracts the sensed current's slope times 36 ns in range 0 and 15 ns in range 1. The static trip points do not move, since the feed-forward blocks its mean and rests while the switches rest.
      - the project's rows switching_frequency_range0 (4.2 to 7.8 MHz) and switching_frequency_range1 (8.4 to 15.6 MHz) on the efficiency bench at every corner.
+
+Findings of the review of the second build
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - A2
+     - The benches tied the die's ground to the bench's ground while vin had a bond wire. With a 1 nH, 0.05 ohm ground wire and the load on the die's ground, the ripple measured against that ground is 23.4 mV at tt in range 0 and 26.7 mV at ss_cold in range 1.
+     - serious
+     - Two ground pins. vss serves the analog blocks and pgnd the power NMOS and the driver's last stages, each on its own 1 nH, 0.05 ohm bond wire. The load and its 20 pF sit between vout and the die's vss. The board model gives each pad its capacitance and the die a damped path to the board.
+     - ripple, step, loop, idle, efficiency and trim rows on the two-ground board, with the ripple taken against the die's vss in both ranges at every corner.
+   * - P2
+     - With the vin decoupling moved to pgnd, the analog supply has no local capacitor and the ripple triples.
+     - serious
+     - The decoupling and its damper stay between vin and vss. The substrate link between the grounds is a resistor in the top-level netlist, 500 ohm from the planned distance between the power switches and the core.
+     - ripple row as for A2; make substrate gives the ripple with the link at 10 ohm, 500 ohm and open.
+   * - A3
+     - en low, no load, ff_hot. The power PMOS leaks into vout, which rises to 1.21 V, and the conveyor's error node, with no clamp, lets the sinks and z cascodes draw 0.56 mA from vin.
+     - serious
+     - The core clamps its error and sink-drive nodes while active is low, and a pull-down holds vout while disabled (P1).
+     - the project's rows disable_vout and disable_input_current at every corner; make shutdown at every corner.
+   * - P1
+     - Holding vout at vss while disabled turns the native array on, since its gate is clamped to vss. vin then supplies 0.9 to 42 mA over the corners.
+     - serious
+     - natrail_pulldown sinks a limited current from vout while active is low, from a bias of its own, so vout settles where the native array's leakage balances it.
+     - disable_vout and disable_input_current as for A3; make disable gives the current with vout shorted to vss and with a load left on the disabled rail.
+   * - E1
+     - At enable the saturated OTA drives the native array fully on until it recovers, and vout peaks at 1.47 to 1.60 V. The start-up row reads only the settling time.
+     - serious
+     - natrail_softstart ramps the OTA's reference from vss after each enable and resets it while active is low.
+     - the project's rows startup_peak (0 and 15 mA), startup_reenable and startup_reenable_peak (en toggled low and high again at 15 mA) at every corner, beside the start-up row.
+   * - A4
+     - The loop bench at zero load with 50, 100 and 200 pF outside gives 42, 29 and 14.5 degrees at ff_hot.
+     - moderate
+     - The datasheet allows 0 to 20 pF outside. Compensation for up to 200 pF is later work.
+     - make loop_capacitance, recorded in the datasheet. No row yet.

@@ -174,3 +174,7 @@ d_cosim's Icarus shim takes Icarus's time unit as its tick, and natrail_ctrl has
 d_cosim hang
 ------------
 When the compiled Icarus program named in sim_args is missing, ngspice hangs rather than exits. The logic bench compiles the program just before the run and stops on any compile error.
+
+Die grounds on bond wires
+-------------------------
+With the die's vss and pgnd each on a 1 nH bond wire and nothing else between the die and the board but the sw pad, the whole die rang against the board near 1 GHz at each PMOS edge, with no loss in the loop to damp it. The board model now gives each pad 1 pF to the die's vss (sw's to pgnd) and the die 5 pF through 5 ohm of substrate to the paddle. The die still moves by up to 0.4 V against the board for about 2 ns at the PMOS edge, and is still within 1 mV 4 ns later (system bench, tt, range 0, extracted core). No figure reads across that motion, since the output is taken against the die's vss and the input power at the board.
