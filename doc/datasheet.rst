@@ -22,6 +22,24 @@ The divider is a 100 kohm res_high_po string with 16 taps of 0.5% of vout, selec
 
 natrail has two grounds. vss returns the analog blocks, natrail_cout, the vin decoupling with its damper, and the load, so that the loop of the on-phase current (decoupling, PMOS, inductor, load) closes on the die. pgnd returns the power NMOS and the last stage of each gate buffer, so that their edge currents stay out of vss. Each ground has bond wires of its own. The two share the substrate, which the top-level netlist models as a resistor between them (the subcircuit parameter substrate, 500 ohm by default). Two rows of p+ taps facing each other over a length L of 300 um at a distance d of 100 um, each w = 1 um wide, in a substrate of about 10 ohm cm give rho/(pi L) ln(2d/w), about 560 ohm. The kit gives no substrate resistivity, so 10 ohm cm is an assumption, and the power switches are not drawn yet, so the distance is the planned one.
 
+The link hardly moves the ripple, because the decoupling returns to vss and the NMOS's current to pgnd either way (make substrate on this tree, ripple bench at 15 mA, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - substrate link
+     - ripple at tt, range 0
+     - ripple at ss_cold, range 1
+   * - 10 ohm
+     - 15.0 mV
+     - 17.6 mV
+   * - 500 ohm, the netlist's default
+     - 15.2 mV
+     - 17.5 mV
+   * - open
+     - 15.2 mV
+     - 17.5 mV
+
 Block diagram
 -------------
 
