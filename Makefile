@@ -3,7 +3,7 @@ VENV := build/venv
 SIGNOFF := signoff
 CONFIG := signoff/natrail.toml
 
-.PHONY: all venv tables sizes typical test pytest layout signoff shutdown delay crossings plots model records clean
+.PHONY: all venv tables sizes typical test pytest layout signoff shutdown disable delay crossings plots model records clean
 
 all: test
 
@@ -42,6 +42,10 @@ test: pytest signoff
 # en falling at 15 mA and right after the step back, at tt
 shutdown: venv layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim $(CONFIG) shutdown --corner tt --at shutdown_case=0,1 --out build/shutdown
+
+# the disabled rail shorted on the die and under a resistive load, at every corner
+disable: venv layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim $(CONFIG) disable --corner tt,ss_cold,ff_hot --at disable_case=1,2 -j 2 --out build/disable
 
 # the sensing chain's own delay, with the feed-forward out, in both ranges at every corner
 delay: venv layout

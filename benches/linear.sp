@@ -3,7 +3,7 @@
 xbias vin_die 0 iref active range pbias nbias icmp ready natrail_bias
 xlshift vin_die 0 ota_out gn gp pbias nbias active natrail_lshift
 * pmos_on is low while the switches rest, so the feed-forward is out
-xcore vin_die 0 gn gp vout_core pbias nbias icmp cmp 0 range natrail_core
+xcore vin_die 0 gn gp vout_core pbias nbias icmp cmp 0 range active natrail_core
 * zero-volt ammeter on the core's vout port: its current is the linear stage's, on the schematic and the extracted core alike
 vlinear vout_core vout 0
 xdivider vin_die 0 vout fb trim0 trim1 trim2 trim3 natrail_divider

@@ -3,12 +3,13 @@
 xbias vin vss iref active range pbias nbias icmp ready natrail_bias
 xota vin vss vref fb ota_out pbias natrail_ota
 xlshift vin vss ota_out gn gp pbias nbias active natrail_lshift
-xcore vin vss gn gp vout pbias nbias icmp cmp pmos_on range natrail_core
+xcore vin vss gn gp vout pbias nbias icmp cmp pmos_on range active natrail_core
 xzcd vin vss sw ng pbias nbias zero natrail_zcd
 xdriver vin vss en ready cmp zero pg ng active pmos_on damp natrail_driver
 xpower vin vss sw pg ng vout damp natrail_power
 xdivider vin vss vout fb trim0 trim1 trim2 trim3 natrail_divider
 xcout vout vss natrail_cout
+xpulldown vin vss vout active natrail_pulldown
 
 * wire estimates
 * The bias nets run to every block. The core's own nets come from its extraction.

@@ -1,4 +1,4 @@
-.subckt natrail_core vin vss gn gp vout pbias nbias icmp cmp pmos_on range
+.subckt natrail_core vin vss gn gp vout pbias nbias icmp cmp pmos_on range active
 
 * primary class-AB output
 xhigh vin gn vout vss sky130_fd_pr__nfet_03v3_nvt w=55 l=0.9 mult=200 m=200
@@ -123,6 +123,24 @@ xrangep range_b range vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 xrangen range_b range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* shutdown clamps
+* With pbias at vin and nbias at vss the loads pull the error node to vin, and the follower then
+* turns the sinks and their cascodes on from vin through the replica and the decision diodes. The
+* clamps hold leakage only, so they are of minimum width. The error clamp is 0.5 um long to keep
+* its own leakage off the dominant node while active.
+xactivep active_b active vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
+xactiven active_b active vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclamperror error active_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclampdrive drive active_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Unclamped, the gain stage's output falls at ff_hot and sets cmp. This clamp holds cmp low. It is
+* 0.5 um long so that its gate contact clears the active inverter's in the diffusion they share.
+xclampstage stage active vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
++ ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * output inverter
 xinvertp cmp stage vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15

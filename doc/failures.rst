@@ -174,3 +174,23 @@ d_cosim's Icarus shim takes Icarus's time unit as its tick, and natrail_ctrl has
 d_cosim hang
 ------------
 When the compiled Icarus program named in sim_args is missing, ngspice hangs rather than exits. The logic bench compiles the program just before the run and stops on any compile error.
+
+Disabled rail floated up
+------------------------
+With en low and no load at ff_hot the power PMOS leaked 13 uA through the inductor into vout, which settled at 1.21 V on the divider's 100 kohm. The conveyor's error node had no shutdown clamp, so the loads' leakage carried it toward vin, and the follower turned the x and z sinks and their cascodes on from vin through the replica and the decision diodes. vin drew 0.56 mA (disable bench, ff_hot, extracted core). The core now clamps the error node and the sink drive to vss while active is low, and natrail_pulldown sinks a limited current from vout. vout then settles at 0.30 V with 134 uA from vin at ff_hot.
+
+Pull-down to vss turns the native array on
+------------------------------------------
+With gn clamped to vss, a rail held at vss leaves the native high side with no gate-source voltage, and the native conducts. With vout shorted to vss on the die, vin supplies 11.2 mA at tt, 41.9 mA at ff_hot and 0.92 mA at ss_cold (disable bench, case 1, extracted core). The pull-down is therefore a limited sink, and vout settles where the native's own current, which rises tenfold for each 75 mV that vout falls, makes up the sink's current beyond the leakage.
+
+Gain stage set cmp while disabled
+---------------------------------
+With only the error and drive nodes clamped, the gain stage's output fell to 2 mV at ff_hot, because its mirror leaks more than the reference copy, and cmp stood high while the rail was off (disable bench, ff_hot, schematic). A pfet from the stage's output to vin now holds cmp low while active is low.
+
+Disabled input current near its row
+-----------------------------------
+The first pull-down mirrored a 6 uA reference 20 times. At ff_hot it sank 121 uA and left vout at 0.29 V, but vin drew 146 uA against 150 uA, because 25 uA flow outside the sink (15 uA of the driver's leakage, the reference's 6 uA and the divider's 3 uA). A 32:1 mirror from 400 kohm sinks 112 uA with a 3.5 uA reference, for 134 uA from vin at 0.30 V (disable bench with an ammeter in each block's supply, ff_hot, schematic).
+
+Nitride cut spacing in the clamp rows
+-------------------------------------
+The stage clamp first had a 0.15 um gate and shared its vin diffusion with the active inverter's pfet. Their gate contacts' nitride cut boxes then stood 0.23 um apart, and KLayout's npc.2 asks for 0.27 um. The clamp is 0.5 um long, which moves its contact clear.

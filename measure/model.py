@@ -40,7 +40,7 @@ def linear_text(root):
     """benches/linear.sp with the core's pmos_on port brought out to a node of its own."""
     with open(os.path.join(root, "benches", "linear.sp")) as handle:
         text = handle.read()
-    text, count = re.subn(r"(?m)^(xcore \S+ \S+ \S+ \S+ \S+ \S+ \S+ \S+ \S+) 0 (range natrail_core)$", r"\1 pmos_on \2", text)
+    text, count = re.subn(r"(?m)^(xcore \S+ \S+ \S+ \S+ \S+ \S+ \S+ \S+ \S+) 0 (range active natrail_core)$", r"\1 pmos_on \2", text)
     if count != 1:
         raise WaveError("benches/linear.sp has no natrail_core instance with pmos_on on 0")
     return text

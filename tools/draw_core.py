@@ -50,6 +50,11 @@ DEVICES = {
     "xrangen": ("nfet_01v8", 0.42, 0.15, 1, 1, "range_b", "range", "vss"),
     "xinvertp": ("pfet_01v8", 2, 0.15, 1, 1, "cmp", "stage", "vin"),
     "xinvertn": ("nfet_01v8", 1, 0.15, 1, 1, "cmp", "stage", "vss"),
+    "xactivep": ("pfet_01v8", 0.84, 0.15, 1, 1, "active_b", "active", "vin"),
+    "xactiven": ("nfet_01v8", 0.42, 0.15, 1, 1, "active_b", "active", "vss"),
+    "xclamperror": ("nfet_01v8", 0.42, 0.5, 1, 1, "error", "active_b", "vss"),
+    "xclampdrive": ("nfet_01v8", 0.42, 0.15, 1, 1, "drive", "active_b", "vss"),
+    "xclampstage": ("pfet_01v8", 0.84, 0.5, 1, 1, "stage", "active", "vin"),
 }
 # name: L um, first terminal, second terminal (res_high_po, w = 0.35 um, body on vss)
 RESISTORS = {
@@ -70,14 +75,14 @@ ROWS = [
     ("mirror", ["xfollowbias", "xtail"]),
     ("plain", ["xpaircascodex", "xcascodex", "xcascodez", "xfollow", "xpaircascodey"]),
     ("mirror", ["xclampsense", "xclampreference"]),
-    ("plain", ["xloadfold", "xloadstage", "xforwardshort", "xrangen", "xinvertn"]),
+    ("plain", ["xloadfold", "xloadstage", "xforwardshort", "xrangen", "xinvertn", "xactiven", "xclamperror", "xclampdrive"]),
     ("mirror", ["xbiasz1", "xbiasx", "xbiasz2"]),
     ("mirror", ["xloadx", "xloady"]),
     ("mirror", ["xdiodereference", "xdiodesense", "xcrossreference", "xcrosssense"]),
     ("plain", ["xcopysense", "xcopyreference"]),
-    ("plain", ["xrangep", "xinvertp"]),
+    ("plain", ["xrangep", "xinvertp", "xactivep", "xclampstage"]),
 ]
-PORTS = ["vin", "vss", "gn", "gp", "vout", "pbias", "nbias", "icmp", "cmp", "pmos_on", "range"]
+PORTS = ["vin", "vss", "gn", "gp", "vout", "pbias", "nbias", "icmp", "cmp", "pmos_on", "range", "active"]
 RESISTOR_W = 0.35
 # Magic reports a res_high_po's l as its body plus 0.16 um, the marker's reach into both heads.
 RESISTOR_END = 0.16

@@ -36,7 +36,7 @@ egp gpsource 0 vol='v(gatesource)-gap'
 rgn gatesource gn 10
 rgp gpsource gp 10
 
-xcore vin 0 gn gp vout pbias nbias icmp cmp 0 0 natrail_core
+xcore vin 0 gn gp vout pbias nbias icmp cmp 0 0 vin natrail_core
 
 * comparator starts low
 .ic v(xcore.sense)={supply} v(xcore.stage)={supply} v(cmp)=0
