@@ -4,7 +4,7 @@ SIGNOFF := signoff
 CONFIG := signoff/natrail.toml
 JOBS ?= 4
 
-.PHONY: all venv tables sizes typical test pytest layout signoff shutdown delay crossings plots model records substrate loop_capacitance clean
+.PHONY: all venv tables sizes typical test pytest layout signoff shutdown disable delay crossings plots model records substrate loop_capacitance clean
 
 all: test
 
@@ -53,6 +53,10 @@ substrate: venv layout
 # the linear loop's phase margin with 50, 100 and 200 pF outside, at every corner
 loop_capacitance: venv layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim $(CONFIG) loop --corner tt,ss_cold,ff_hot --at iload=0,15m --at cext=50p,100p,200p -j $(JOBS) --out build/loop_capacitance
+
+# the disabled rail shorted on the die and under a resistive load, at every corner
+disable: venv layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim $(CONFIG) disable --corner tt,ss_cold,ff_hot --at disable_case=1,2 -j $(JOBS) --out build/disable
 
 # the sensing chain's own delay, with the feed-forward out, in both ranges at every corner
 delay: venv layout
