@@ -352,6 +352,34 @@ make shutdown runs the shutdown bench at tt, 1.8 V and range 0, with the extract
      - -0.74 to 1.92 V
      - 0.63 us
 
+While disabled, natrail_lshift holds gn at vss and gp at vin, natrail_core clamps its conveyor's error and sink-drive nodes to vss and its gain stage to vin, and natrail_pulldown sinks a limited current from vout from a bias of its own (a 400 kohm res_high_po into a diode, mirrored 32 times), since iref is shunted while active is low. The sink is not a switch to vss, because a rail held at vss leaves the native array with its gate and source both at vss, and the native conducts milliamps. vout instead settles where the native's own current, which rises tenfold for each 75 mV that vout falls, makes up the sink's current beyond the leakage into the rail. The sink draws 56 to 112 uA over the corners, which beats the power PMOS's leakage through the inductor (about 83 uA at ff_hot into a rail at 0.3 V). A load left on the disabled rail pulls vout lower still and draws its current from vin through the native array. The disable bench runs the whole circuit with en low from the start (extracted core). Case 0 is the row's case, with no load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0, no load
+     - vout, vin's current
+     - 0.155 V, 88 uA
+     - 0.062 V, 58 uA
+     - 0.300 V, 134 uA
+   * - 1, vout shorted to vss on the die
+     - vin's current
+     - 11.2 mA
+     - 0.92 mA
+     - 41.9 mA
+   * - 2, 73 ohm on the rail (15 mA at 1.1 V)
+     - vout, load current, vin's current
+     - 0.082 V, 1.11 mA, 1.19 mA
+     - 0.023 V, 0.32 mA, 0.35 mA
+     - 0.157 V, 2.15 mA, 2.27 mA
+
+The rows hold the no-load case at every corner to 0.35 V, below the threshold of the 1.8 V devices that a next stage on the rail would use, and to 150 uA, a tenth of the idle current's limit. Cases 1 and 2 are make disable on this tree.
+
 Production trim
 ---------------
 
