@@ -1,7 +1,8 @@
 .subckt natrail vin vss vout sw vref iref en range trim0 trim1 trim2 trim3
 
 xbias vin vss iref active range pbias nbias icmp ready natrail_bias
-xota vin vss vref fb ota_out pbias natrail_ota
+xsoftstart vin vss vref ready reference natrail_softstart
+xota vin vss reference fb ota_out pbias natrail_ota
 xlshift vin vss ota_out gn gp pbias nbias active natrail_lshift
 xcore vin vss gn gp vout pbias nbias icmp cmp pmos_on range natrail_core
 xzcd vin vss sw ng pbias nbias zero natrail_zcd
@@ -13,6 +14,7 @@ xcout vout vss natrail_cout
 * wire estimates
 * The bias nets run to every block. The core's own nets come from its extraction.
 cwire_fb fb vss 20f
+cwire_reference reference vss 10f
 cwire_ota ota_out vss 20f
 cwire_pbias pbias vss 60f
 cwire_nbias nbias vss 60f

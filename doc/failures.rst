@@ -174,3 +174,15 @@ d_cosim's Icarus shim takes Icarus's time unit as its tick, and natrail_ctrl has
 d_cosim hang
 ------------
 When the compiled Icarus program named in sim_args is missing, ngspice hangs rather than exits. The logic bench compiles the program just before the run and stops on any compile error.
+
+Soft start released with active
+-------------------------------
+The first soft start ramped the OTA's reference from vss through about 505 kohm into 1 pF as soon as active rose, 0.25 us after en. The bias takes about 0.6 us to wake the OTA, and by then the reference stood at 0.24 V while vout was still near vss. The OTA saturated as before, and vout rose to 1.14 V while the ramp asked for 0.69 V (start-up bench, tt, 15 mA, extracted core). The ramp is now released by ready, which rises about 1 us after en once the bias has settled, so the OTA starts with its reference at vss and follows the whole ramp. The start-up peak is then the ripple alone, 2 to 9 mV above target, and the mean output settles in 3.1 to 4.1 us at every corner.
+
+Output rises before ready
+-------------------------
+While pbias comes up, the OTA's second stage and the level shifter's sources turn on before the OTA's first stage, and the OTA's input pair is below its common-mode range with its reference at vss. vout then rises for about 0.3 us before ready, to 0.76 V at tt, 0.51 V at ss_cold and 1.05 V at ff_hot in the re-enable at 15 mA (start-up bench, extracted core), and the ramp takes over from there without overshoot. Holding the level shifter's clamps until ready, in a development copy of the start-up run at tt and zero load, was worse. With the output stage held off, the OTA's output rose to 1.65 V, and vout reached 1.68 V when ready released the clamps. A fix belongs in the OTA, by holding its output low until ready.
+
+Start-up peak at ff_hot with no load
+------------------------------------
+At ff_hot with no load, the power PMOS's leakage holds vout at 1.21 V while disabled, and the wake before ready lifts it to 1.24 V, 139 mV over target against the project's 120 mV (start-up bench, ff_hot, zero load, extracted core). The soft start cannot help, because the peak comes before the ramp. With a 100 uA sink on vout while active is low, in a development copy of the same run, vout starts at 0.31 V and peaks 4 mV over target. The row is met once vout is held low while the regulator is disabled.

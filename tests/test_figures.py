@@ -173,18 +173,19 @@ def start_waves(ready_at, switch_times):
     for moment in switch_times:
         pg[(time > moment) & (time < moment + 50e-9)] = 0.0
     vout = np.where(time < 1e-6, 0.0, 1.1 * (1 - np.exp(-(time - 1e-6) / 0.5e-6)))
-    return {"scale": time, "v(vout)": vout, "v(en)": en, "v(xdut.ready)": ready, "v(xdut.pg)": pg}
+    return {"scale": time, "v(vout)": vout, "v(en)": en, "v(xdut.ready)": ready, "v(xdut.pg)": pg, "v(xdut.active)": en,
+            "v(xdut.reference)": np.where(time < ready_at, 0.0, 0.6)}
 
 
 def test_start_up_waits_for_ready():
-    settle, ready, early = startup.start_up(start_waves(1.8e-6, [2e-6, 2.5e-6]), 1.1, 0.02, 0.1e-6)
+    settle, ready, early, _ = startup.start_up(start_waves(1.8e-6, [2e-6, 2.5e-6]), 1.1, 0.02, 0.1e-6)
     assert ready == pytest.approx(0.8e-6, abs=1e-9)
     assert early == 0
     assert settle == pytest.approx(np.log(50) * 0.5e-6 + 0.05e-6, rel=0.05)
 
 
 def test_start_up_counts_switching_before_ready():
-    _, _, early = startup.start_up(start_waves(3e-6, [1.5e-6, 2e-6, 4e-6]), 1.1, 0.02, 0.1e-6)
+    _, _, early, _ = startup.start_up(start_waves(3e-6, [1.5e-6, 2e-6, 4e-6]), 1.1, 0.02, 0.1e-6)
     assert early == 2
 
 

@@ -43,3 +43,43 @@ def buck(stop=8e-6, step=0.5e-9, frequency=5e6, ripple=0.012, vin=1.8, vout=1.1,
         "vout_cycle_mean_v": vout,
     }
     return time, columns, expected
+
+
+def enables(rises, overshoots, decays, stop=12e-6, step=1e-9, vdd=1.8, target=1.1, ramp=1e-6, ready_after=0.5e-6,
+            low_for=2e-6, active_after=0.35e-6):
+    """Start-ups at each time in rises. vout ramps linearly to target plus its overshoot in ramp, then
+    returns to target with its decay time. en falls low_for before the next rise, active falls
+    active_after later and vout then drops to zero. ready follows active after ready_after, and the
+    soft start's reference rises from zero with ready."""
+    time = np.arange(0.0, stop + step / 2, step)
+    en = np.zeros_like(time)
+    active = np.zeros_like(time)
+    ready = np.zeros_like(time)
+    vout = np.zeros_like(time)
+    reference = np.zeros_like(time)
+    for index, (rise, overshoot, decay) in enumerate(zip(rises, overshoots, decays)):
+        following = rises[index + 1] if index + 1 < len(rises) else np.inf
+        fall = following - low_for
+        off = fall + active_after
+        on = (time >= rise) & (time < fall)
+        en[on] = vdd
+        active[(time >= rise) & (time < off)] = vdd
+        held = (time >= rise + ready_after) & (time < off)
+        ready[held] = vdd
+        reference[held] = 0.6 * (1 - np.exp(-(time[held] - rise - ready_after) / 0.5e-6))
+        since = time - rise
+        rising = (time >= rise) & (since < ramp)
+        vout[rising] = (target + overshoot) * since[rising] / ramp
+        after = (since >= ramp) & (time < off)
+        vout[after] = target + overshoot * np.exp(-(since[after] - ramp) / decay)
+        dropped = (time >= off) & (time < following)
+        vout[dropped] = vout[np.searchsorted(time, off) - 1] * np.exp(-(time[dropped] - off) / 50e-9)
+    columns = {
+        "v(vout)": vout,
+        "v(en)": en,
+        "v(xdut.ready)": ready,
+        "v(xdut.pg)": np.full_like(time, vdd),
+        "v(xdut.active)": active,
+        "v(xdut.reference)": reference,
+    }
+    return time, columns
