@@ -47,17 +47,17 @@ Block diagram
 
    sclk csb sdi --> natrail_ctrl --> en, range, trim[3:0]          sdo <--
                                         |
-    vref --(+) natrail_ota --ota_out--> natrail_lshift --gn,gp--> natrail_core -------------+--> vout
-     fb ---(-)      ^                                             primary, 200 units        |
-      ^             | pbias                                       replica, 1 unit -- x      |
-      |        natrail_bias <-- iref, range, active               conveyor (y = vout), z    |
-      |             | icmp, ready ---------------------------------> comparator --> cmp     |
-      |                                                                            |        |
-    natrail_divider <-- vout, trim[3:0]       natrail_zcd <-- sw        natrail_driver      |
-                                                   | zero ---------------> pg, ng, damp     |
-                                                                            |               |
-                                        natrail_power (PMOS, NMOS, damping) --> sw --L 47 uH, 3 ohm--+
-                                        natrail_cout (10 pF) on vout
+    vref --> natrail_softstart --reference--(+) natrail_ota --ota_out--> natrail_lshift --gn,gp--> natrail_core ---+--> vout
+                                        fb ---(-)      ^                                 primary, 200 units        |
+                                         ^             | pbias                           replica, 1 unit -- x      |
+                                         |        natrail_bias <-- iref, range, active   conveyor (y = vout), z    |
+                                         |             | icmp, ready ------------------> comparator --> cmp        |
+                                         |                                                               |         |
+                       natrail_divider <-- vout, trim[3:0]     natrail_zcd <-- sw        natrail_driver (pgnd)     |
+                                                                    | zero --------------> pg, ng, damp            |
+                                                                                                 |                 |
+                                                 natrail_power (PMOS, NMOS on pgnd) --> sw --L 47 uH, 3 ohm--------+
+                                                 natrail_cout (10 pF) and natrail_pulldown on vout
 
 natrail_ctrl runs on vin with sky130_fd_sc_hd cells and is delivered as synthesisable SystemVerilog. Every other block is a hand-written ngspice subcircuit in cells/, and natrail_core is also drawn by tools/draw_core.py.
 

@@ -3,17 +3,17 @@
 natrail is a linear-assisted hybrid buck regulator for SKY130. A class-AB linear stage holds a trimmed 1.1 V rail for a 0 to 15 mA analog load from a 1.65 to 1.95 V input, over -40 to 105 C. A hysteretic current loop senses the linear stage's current through a 200:1 replica of its output stage and a first-generation current conveyor, and switches an off-chip 47 uH inductor so that the inductor carries the load's DC current. The linear stage is left with a triangular current inside a window of 0.5 to 2 mA (range 0) or 0.25 to 1 mA (range 1). It ships as soft IP: hand-written ngspice netlists, benches and measurement scripts, a gdstk script that draws the core, a Verilog-A behavioural model, and the configuration register natrail_ctrl in SystemVerilog.
 
 ```
- vref --(+) natrail_ota --ota_out--> natrail_lshift --gn,gp--> natrail_core ----------------+--> vout
-  fb ---(-)      ^                                              primary, 200 units          |
-   ^             | pbias                                        replica, 1 unit -- x        |
-   |        natrail_bias <-- iref, range, active                conveyor (y = vout), z      |
-   |             | icmp, ready --------------------------------> comparator --> cmp         |
-   |                                                                             |          |
- natrail_divider <-- vout, trim[3:0]         natrail_zcd <-- sw        natrail_driver       |
-                                                   | zero ----------------> pg, ng          |
-                                                                             |              |
-                                                   natrail_power (PMOS, NMOS) --> sw --L 47u, 3 ohm--+
-                                                   natrail_cout (10 pF) on vout
+ vref --> natrail_softstart --reference--(+) natrail_ota --ota_out--> natrail_lshift --gn,gp--> natrail_core ---+--> vout
+                                     fb ---(-)      ^                                 primary, 200 units        |
+                                      ^             | pbias                           replica, 1 unit -- x      |
+                                      |        natrail_bias <-- iref, range, active   conveyor (y = vout), z    |
+                                      |             | icmp, ready ------------------> comparator --> cmp        |
+                                      |                                                               |         |
+                    natrail_divider <-- vout, trim[3:0]     natrail_zcd <-- sw        natrail_driver (pgnd)     |
+                                                                 | zero --------------> pg, ng, damp            |
+                                                                                              |                 |
+                                              natrail_power (PMOS, NMOS on pgnd) --> sw --L 47u, 3 ohm----------+
+                                              natrail_cout (10 pF) and natrail_pulldown on vout
 ```
 
 Below the lower trip the converter rests and the linear stage supplies the load. Above the upper trip the comparator turns the power PMOS on, the inductor current rises and the linear current falls, until the lower trip turns the PMOS off and the NMOS freewheels. The linear stage supplies or sinks the difference at every instant, so vout is held by the linear loop alone. A feed-forward network in the core, switched by range, subtracts part of the chain's own delay from the sensed current. After the detector has latched at light load, a damping switch from sw to vout stops the inductor's ring with the switch node. doc/datasheet.rst is the IP's reference manual: the design, its ports and conditions of use, the electrical characteristics, the trim procedure, the register map, the behavioural model and the results.
