@@ -1,7 +1,7 @@
 .subckt natrail vin vss pgnd vout sw vref iref en range trim0 trim1 trim2 trim3 substrate=500
 
 xbias vin vss iref active range pbias nbias icmp ready natrail_bias
-xsoftstart vin vss vref ready reference natrail_softstart
+xsoftstart vin vss vref ready reference ota_out natrail_softstart
 xota vin vss reference fb ota_out pbias natrail_ota
 xlshift vin vss ota_out gn gp pbias nbias active natrail_lshift
 xcore vin vss gn gp vout pbias nbias icmp cmp pmos_on range active natrail_core
@@ -10,7 +10,7 @@ xdriver vin vss pgnd en ready cmp zero pg ng active pmos_on damp natrail_driver
 xpower vin vss pgnd sw pg ng vout damp natrail_power
 xdivider vin vss vout fb trim0 trim1 trim2 trim3 natrail_divider
 xcout vout vss natrail_cout
-xpulldown vin vss vout active natrail_pulldown
+xpulldown vin vss vout ready natrail_pulldown
 
 * substrate between the grounds
 * The power switches' p-taps on pgnd and the analog blocks' on vss share one substrate. The

@@ -1,4 +1,4 @@
-.subckt natrail_softstart vin vss vref ready reference
+.subckt natrail_softstart vin vss vref ready reference output
 
 * ready inverter
 xinvert_n ready_b ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -26,4 +26,10 @@ xramp_c reference vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * reset
 * The long gate keeps the switch's leakage at 105 C, times the ramp resistor, to a few microvolts.
 xreset reference ready_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* output hold
+* The OTA's second stage and the level shifter wake before its first stage, and without this the
+* output rose to 0.8 V before ready and fell back before the ramp. Holding the OTA's output at vss
+* until ready keeps the native array near off, so vout only rises with the ramp.
+xhold output ready_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends natrail_softstart

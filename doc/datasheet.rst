@@ -328,29 +328,57 @@ The loop is stable with 0 to 20 pF of pad, board and load capacitance on vout ou
 Start-up and shutdown
 ---------------------
 
-At en rising, natrail_bias starts first and the driver is released once ready rises, 1.0 us after en at tt with no PMOS turn-on before it (startup bench, extracted core). At en falling the PMOS opens at once, the NMOS freewheels until the zero-current detector latches, and active keeps the bias, the linear stage and the detector on for 0.35 us more before the bias turns off. The output is within 2% of its target 1.37 to 1.63 us after en rises, at 0 and 15 mA over the corners (startup bench of the sign-off run, extracted core).
+At en rising, natrail_bias starts first and the driver is released once ready rises, about 1.1 us after en at tt with no PMOS turn-on before it (startup bench, extracted core). natrail_softstart holds the OTA's reference at vss and its output low until ready, then lets the reference follow vref through 505 kohm into 1 pF of cap_mim_m3_1, a time constant of 0.6 to 0.8 us with the OTA's input. The linear loop then tracks the ramp and never saturates, so vout rises without overshoot. Without it the saturated OTA drove the native array fully on and vout peaked 0.37 to 0.50 V above its target. The startup bench runs en rising once (case 0) and a re-enable at 15 mA (case 1), where en falls at 2 us from regulation and rises again at 3.5 us, after active has fallen and the soft start has been reset. Figures are read after the last rise of en.
 
+At en falling the PMOS opens at once, the NMOS freewheels until the zero-current detector latches, and active keeps the bias, the linear stage and the detector on for 0.35 us more before the bias turns off and the soft start resets.
 
-make shutdown runs the shutdown bench at tt, 1.8 V and range 0, with the extracted core. Case 0 opens en at 5 us at 15 mA. Case 1 steps the load back to zero at 5 us and opens en 0.2 us later. The limits are those of the design review's R5: vout within 1.1 V +/- 10% and sw within -0.8 V and vin + 0.8 V. The figures below are from make shutdown on this tree.
+make shutdown runs the shutdown bench at every corner in range 0, with the extracted core. Case 0 opens en at 5 us at 15 mA, with the load left on. Case 1 steps the load back to zero at 5 us and opens en 0.2 us later. The plan's limits for these runs are vout within 1.1 V +/- 10% and sw within -0.8 V and vin + 0.8 V. The figures below are from make shutdown on this tree. At ss_cold the NMOS's body diode holds sw at -0.84 V in the dead time, 40 mV past the plan's bound, at every edge and not only at shutdown. In case 0 at tt the load pulls vout to 0.08 V after shutdown, where the damping switch cannot close, and sw rings at 12.7 MHz for several microseconds (0.77 V peak to peak at first).
 
 .. list-table::
    :header-rows: 1
 
-   * - case
+   * - corner
+     - case
      - inductor current at en falling
      - highest vout
      - sw range
      - active falls after en
-   * - 0
-     - 13.1 mA
+   * - tt
+     - 0
+     - 12.2 mA
+     - 1.105 V
+     - -0.75 to 2.04 V
+     - 0.74 us
+   * - tt
+     - 1
+     - 9.5 mA
+     - 1.147 V
+     - -0.75 to 2.04 V
+     - 0.62 us
+   * - ss_cold
+     - 0
+     - 12.1 mA
+     - 1.106 V
+     - -0.84 to 1.99 V
+     - 0.79 us
+   * - ss_cold
+     - 1
+     - 9.1 mA
+     - 1.156 V
+     - -0.84 to 2.00 V
+     - 0.65 us
+   * - ff_hot
+     - 0
+     - 12.1 mA
      - 1.108 V
-     - -0.74 to 1.92 V
-     - 0.75 us
-   * - 1
-     - 10.1 mA
-     - 1.146 V
-     - -0.74 to 1.92 V
-     - 0.63 us
+     - -0.64 to 2.00 V
+     - 0.67 us
+   * - ff_hot
+     - 1
+     - 9.2 mA
+     - 1.145 V
+     - -0.65 to 2.12 V
+     - 0.55 us
 
 While disabled, natrail_lshift holds gn at vss and gp at vin, natrail_core clamps its conveyor's error and sink-drive nodes to vss and its gain stage to vin, and natrail_pulldown sinks a limited current from vout from a bias of its own (a 400 kohm res_high_po into a diode, mirrored 32 times), since iref is shunted while active is low. The sink is not a switch to vss, because a rail held at vss leaves the native array with its gate and source both at vss, and the native conducts milliamps. vout instead settles where the native's own current, which rises tenfold for each 75 mV that vout falls, makes up the sink's current beyond the leakage into the rail. The sink draws 56 to 112 uA over the corners, which beats the power PMOS's leakage through the inductor (about 83 uA at ff_hot into a rail at 0.3 V). A load left on the disabled rail pulls vout lower still and draws its current from vin through the native array. The disable bench runs the whole circuit with en low from the start (extracted core). Case 0 is the row's case, with no load.
 

@@ -210,3 +210,7 @@ While pbias comes up, the OTA's second stage and the level shifter's sources tur
 Start-up peak at ff_hot with no load
 ------------------------------------
 At ff_hot with no load, the power PMOS's leakage holds vout at 1.21 V while disabled, and the wake before ready lifts it to 1.24 V, 139 mV over target against the project's 120 mV (start-up bench, ff_hot, zero load, extracted core). The soft start cannot help, because the peak comes before the ramp. With a 100 uA sink on vout while active is low, in a development copy of the same run, vout starts at 0.31 V and peaks 4 mV over target. The row is met once vout is held low while the regulator is disabled.
+
+Output rose before ready
+------------------------
+With the soft start released by ready and the pull-down by active, vout rose to 0.79 V at tt and 0.86 V at ff_hot in the 0.7 us between active and ready, then fell back to 0.4 to 0.5 V when the bias woke, before the ramp took it up (startup bench, case 0, zero load, extracted core). With active high the pull-down had let go, the OTA's output sat low, and gp floated up with vout through the low side's gate capacitance to 2.36 V at ff_hot, above vin, so nothing sank the power PMOS's leakage. The pull-down is now held on until ready, and natrail_softstart holds the OTA's output at vss until ready as well. vout then stays at its disabled level until ready and rises with the ramp, with a 29 mV dip at most near ready (tt, zero load).
