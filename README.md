@@ -16,7 +16,7 @@ natrail is a linear-assisted hybrid buck regulator for SKY130. A class-AB linear
                                               natrail_cout (10 pF) and natrail_pulldown on vout
 ```
 
-Below the lower trip the converter rests and the linear stage supplies the load. Above the upper trip the comparator turns the power PMOS on, the inductor current rises and the linear current falls, until the lower trip turns the PMOS off and the NMOS freewheels. The linear stage supplies or sinks the difference at every instant, so vout is held by the linear loop alone. A feed-forward network in the core, switched by range, subtracts part of the chain's own delay from the sensed current. After the detector has latched at light load, a damping switch from sw to vout stops the inductor's ring with the switch node. doc/datasheet.rst is the IP's reference manual: the design, its ports and conditions of use, the electrical characteristics, the trim procedure, the register map, the behavioural model and the results.
+Below the lower trip the converter rests and the linear stage supplies the load. Above the upper trip the comparator turns the power PMOS on, the inductor current rises and the linear current falls, until the lower trip turns the PMOS off and the NMOS freewheels. The linear stage supplies or sinks the difference at every instant, so vout is held by the linear loop alone. A feed-forward network in the core, switched by range, subtracts part of the chain's own delay from the sensed current. After the detector has latched at light load, a damping switch from sw to vout stops the inductor's ring with the switch node. At enable natrail_softstart ramps the OTA's reference from vss once the bias is ready, so vout rises without overshoot, and while disabled natrail_pulldown holds vout low with a limited current that leaves the native array off. The power NMOS and the driver's last stages return to pgnd, and every other block to vss, each ground on bond wires of its own. doc/datasheet.rst is the IP's reference manual: the design, its ports and conditions of use, the electrical characteristics, the trim procedure, the register map, the behavioural model and the results.
 
 ## Results
 
@@ -61,7 +61,7 @@ Run every test and the sign-off, as CI does:
 
 `make test` runs the scripts' tests with pytest, draws the core (`make layout`: tools/draw_core.py writes build/gds/natrail_core.gds, `signoff extract` extracts it and tools/merge_extracted.py merges each side's primary units), and then runs `signoff run signoff/natrail.toml` and `signoff run signoff/natrail_core.toml`. The last line of each sign-off is its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is on the pending list.
 
-Longer runs are make targets: `make records` (efficiency and ripple against load in both ranges and line regulation, from the behavioural model with its parameters from the transistors at tt), `make model` (the model compiled for the development deck benches/dev/model.sp), `make shutdown` (en falling at 15 mA and right after the step back), `make delay` (the sensing chain's own delay), `make crossings` (each block's shortest bench at the crossings of process, supply, temperature and passives, summarised in build/crossings/summary.md), `make tables` (the gm/ID tables) and `make sizes` (the sizing scripts). tools/trip_budget.py prints the trip budget, and tools/trip_statistics.py the trip ratios' statistics from a sign-off run's values.
+Longer runs are make targets: `make records` (efficiency and ripple against load in both ranges and line regulation, from the behavioural model with its parameters from the transistors at tt), `make model` (the model compiled for the development deck benches/dev/model.sp), `make shutdown` (en falling at 15 mA and right after the step back, at every corner), `make disable` (the disabled rail shorted on the die and under a resistive load), `make substrate` (the ripple with the substrate link between the grounds at 10 ohm, 500 ohm and open), `make loop_capacitance` (the linear loop's phase margin with 50 to 200 pF outside), `make delay` (the sensing chain's own delay), `make crossings` (each block's shortest bench at the crossings of process, supply, temperature and passives, summarised in build/crossings/summary.md), `make tables` (the gm/ID tables) and `make sizes` (the sizing scripts). tools/trip_budget.py prints the trip budget, and tools/trip_statistics.py the trip ratios' statistics from a sign-off run's values.
 
 ## Files
 
