@@ -332,7 +332,7 @@ At en rising, natrail_bias starts first and the driver is released once ready ri
 
 At en falling the PMOS opens at once, the NMOS freewheels until the zero-current detector latches, and active keeps the bias, the linear stage and the detector on for 0.35 us more before the bias turns off and the soft start resets.
 
-make shutdown runs the shutdown bench at every corner in range 0, with the extracted core. Case 0 opens en at 5 us at 15 mA, with the load left on. Case 1 steps the load back to zero at 5 us and opens en 0.2 us later. The plan's limits for these runs are vout within 1.1 V +/- 10% and sw within -0.8 V and vin + 0.8 V. The figures below are from make shutdown on this tree. At ss_cold the NMOS's body diode holds sw at -0.84 V in the dead time, 40 mV past the plan's bound, at every edge and not only at shutdown. In case 0 at tt the load pulls vout to 0.08 V after shutdown, where the damping switch cannot close, and sw rings at 12.7 MHz for several microseconds (0.77 V peak to peak at first).
+make shutdown runs the shutdown bench at every corner in range 0, with the extracted core. Case 0 opens en at 5 us at 15 mA, with the load left on. Case 1 steps the load back to zero at 5 us and opens en 0.2 us later. The plan's limits for these runs are vout within 1.1 V +/- 10% and sw within -0.8 V and vin + 0.8 V. The figures below are from make shutdown on this tree. At ss_cold the NMOS's body diode holds sw near -0.8 V in each dead time, at every edge and not only at shutdown. Its lowest point moves from edge to edge, and the same bench on the tree before the pull-down was held until ready read -0.84 V there, past the plan's bound. In case 0 at tt the load pulls vout to 0.08 V after shutdown, where the damping switch cannot close, and sw rings at 12.7 MHz for several microseconds (0.77 V peak to peak at first).
 
 .. list-table::
    :header-rows: 1
@@ -347,37 +347,37 @@ make shutdown runs the shutdown bench at every corner in range 0, with the extra
      - 0
      - 12.2 mA
      - 1.105 V
-     - -0.75 to 2.04 V
+     - -0.76 to 1.92 V
      - 0.74 us
    * - tt
      - 1
      - 9.5 mA
      - 1.147 V
-     - -0.75 to 2.04 V
+     - -0.76 to 1.92 V
      - 0.62 us
    * - ss_cold
      - 0
      - 12.1 mA
-     - 1.106 V
-     - -0.84 to 1.99 V
+     - 1.107 V
+     - -0.77 to 1.99 V
      - 0.79 us
    * - ss_cold
      - 1
      - 9.1 mA
      - 1.156 V
-     - -0.84 to 2.00 V
+     - -0.80 to 2.00 V
      - 0.65 us
    * - ff_hot
      - 0
      - 12.1 mA
      - 1.108 V
-     - -0.64 to 2.00 V
+     - -0.75 to 2.16 V
      - 0.67 us
    * - ff_hot
      - 1
      - 9.2 mA
      - 1.145 V
-     - -0.65 to 2.12 V
+     - -0.75 to 2.16 V
      - 0.55 us
 
 While disabled, natrail_lshift holds gn at vss and gp at vin, natrail_core clamps its conveyor's error and sink-drive nodes to vss and its gain stage to vin, and natrail_pulldown sinks a limited current from vout from a bias of its own (a 400 kohm res_high_po into a diode, mirrored 32 times), since iref is shunted while active is low. The sink is not a switch to vss, because a rail held at vss leaves the native array with its gate and source both at vss, and the native conducts milliamps. vout instead settles where the native's own current, which rises tenfold for each 75 mV that vout falls, makes up the sink's current beyond the leakage into the rail. The sink draws 56 to 112 uA over the corners, which beats the power PMOS's leakage through the inductor (about 83 uA at ff_hot into a rail at 0.3 V). A load left on the disabled rail pulls vout lower still and draws its current from vin through the native array. The disable bench runs the whole circuit with en low from the start (extracted core). Case 0 is the row's case, with no load.
