@@ -852,7 +852,7 @@ The plot shows each sample's trip ratio by corner and range, with the rows' band
 Layout
 ------
 
-natrail_core is drawn by tools/draw_core.py with gdstk, from the layers and rules of the kit's Magic and KLayout technology files, and measures about 300 um by 230 um (68,700 um2). The native units form one row of 203 fingers, with the replica at the centre and a dummy at each end, and the pfet_01v8_lvt units form a second row below it in one n-well on vout, the replica's well included. Tap columns break each row every 27 um at most. Plates of metal 3 and 4 carry vin over the native row's drains, vout from the native row's sources to the pfet row's sources, and vss below. x runs as one straight line from the pfet replica through the native replica to the conveyor, and y is a metal 3 tongue of the vout plate at the array's centroid, so only the linear current and the class-AB quiescent flow in metal that y shares. The conveyor, the standing-bias sources, the sinks and the decision pair sit above the array's centre in mirrored or common-centroid rows. The core passes Magic's and KLayout's DRC and matches its schematic in netgen (signoff run of signoff/natrail_core.toml).
+natrail_core is drawn by tools/draw_core.py with gdstk, from the layers and rules of the kit's Magic and KLayout technology files, and measures 300 um by 234 um (70,100 um2). The native units form one row of 203 fingers, with the replica at the centre and a dummy at each end, and the pfet_01v8_lvt units form a second row below it in one n-well on vout, the replica's well included. Tap columns break each row every 27 um at most. Plates of metal 3 and 4 carry vin over the native row's drains, vout from the native row's sources to the pfet row's sources, and vss below. x runs as one straight line from the pfet replica through the native replica to the conveyor, and y is a metal 3 tongue of the vout plate at the array's centroid, so only the linear current and the class-AB quiescent flow in metal that y shares. The conveyor, the standing-bias sources, the sinks and the decision pair sit above the array's centre in mirrored or common-centroid rows. The active inverter and the shutdown clamps of the error, sink-drive and gain-stage nodes sit in the plain rows beside them, and active has its own metal 3 track. The core passes Magic's and KLayout's DRC and matches its schematic in netgen (signoff run of signoff/natrail_core.toml).
 
 .. image:: plots/core_layout.png
    :width: 500
@@ -871,9 +871,9 @@ The script prints the error that its own geometry adds to the lower trip of rang
    * - quiescent, 0.7 mA native and 0.5 mA pfet
      - 2.75 uV (native), 0.79 uV (pfet)
      - under 0.03%
-   * - replica, 1.25 uA on the 14.9 ohm x line
-     - 18.6 uV
-     - 0.19%
+   * - replica, 1.25 uA on the 15.3 ohm x line
+     - 19.1 uV
+     - 0.20%
 
 The straps carry 20 mA peak. The kit's technology LEF gives current density at 90 C, and the script derates it to 105 C by Black's equation with 0.9 eV and an exponent of 2 (a factor of 0.565). These two values are the script's assumption, not the kit's.
 
