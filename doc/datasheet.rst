@@ -502,7 +502,7 @@ model/natrail.va is a Verilog-A model of the regulator with the ports of natrail
 - The sensed current is the linear current over the replica ratio of 200. The sensing chain's delay of each edge is split over six equal lags in series, because one first-order lag never settled into a delayed ramp within a half period (Design failures).
 - The delay feed-forward of each range is a term of its own: its lead tau times pmos_on less its running mean, over L, is taken from the sensed current, with the blocking capacitor as a high-pass.
 - The comparator's hysteresis is a continuous bistable node whose threshold moves from the upper to the lower trip as it switches, and the zero-current detector is a second bistable node that opens the NMOS and holds until the next PMOS-on.
-- The power switches and the damping switch are resistances driven by those nodes through a 2 ns driver lag, with body diodes at sw. The NMOS and its body diode return to pgnd, which the substrate link joins to vss (500 ohm by default).
+- The power switches and the damping switch are resistances driven by those nodes through a 2 ns driver lag, with body diodes at sw. The NMOS and its body diode return to pgnd, which the substrate link joins to vss (500 ohm by default), and the model carries natrail_power's 200 pF of vin decoupling and its 300 pF damper through 2 ohm.
 - The model has no soft start and no pull-down. At enable its linear stage follows vref at once, and while disabled its rail is held only by the divider.
 
 The model bench (command bench model, measure/model.py) takes every parameter from short block benches of the transistors at the corner it runs, through the same netlists as the other benches, and writes them into the model's instance.

@@ -214,3 +214,7 @@ At ff_hot with no load, the power PMOS's leakage holds vout at 1.21 V while disa
 Output rose before ready
 ------------------------
 With the soft start released by ready and the pull-down by active, vout rose to 0.79 V at tt and 0.86 V at ff_hot in the 0.7 us between active and ready, then fell back to 0.4 to 0.5 V when the bias woke, before the ramp took it up (startup bench, case 0, zero load, extracted core). With active high the pull-down had let go, the OTA's output sat low, and gp floated up with vout through the low side's gate capacitance to 2.36 V at ff_hot, above vin, so nothing sank the power PMOS's leakage. The pull-down is now held on until ready, and natrail_softstart holds the OTA's output at vss until ready as well. vout then stays at its disabled level until ready and rises with the ramp, with a 29 mV dip at most near ready (tt, zero load).
+
+Model on the two-ground board
+-----------------------------
+The logic bench's model run stopped at 2.9 us, when en first rose, with a timestep of 1e-21 s at vin. The model had no supply decoupling, so the die's vin was the 1 pF pad alone on the 1 nH bond wire, and its switch edges rang that at about 5 GHz with nothing to damp it. The model now carries natrail_power's 200 pF of decoupling and its 300 pF damper through 2 ohm, and the logic bench runs (logic bench, tt).
