@@ -135,7 +135,7 @@ Every row of the electrical characteristics holds under the conditions below, wh
 Electrical characteristics
 --------------------------
 
-The figures come from the sign-off run of this tree (make test in a fresh clone of this tree, as .ci/run runs it). Minimum and maximum are over the corners tt, ss_cold and ff_hot, both ranges and the mismatch samples where a row has them, and typical is tt. Every bench but logic and flow simulates natrail_core from its merged extraction and the other blocks from their schematics. The rows marked model are the parameters that the model bench measures on the transistors before it runs the model. signoff/natrail.toml holds each row's limit, and a row that misses it is listed under Pending rows.
+The figures come from the sign-off run that .ci/run made in a fresh clone of commit 944ab33, whose circuits and whole-circuit benches this tree keeps, and the model rows from the same run of c4dbe89 (README, Results). Minimum and maximum are over the corners tt, ss_cold and ff_hot, both ranges and the mismatch samples where a row has them, and typical is tt. Every bench but logic and flow simulates natrail_core from its merged extraction and the other blocks from their schematics. The rows marked model are the parameters that the model bench measures on the transistors before it runs the model. signoff/natrail.toml holds each row's limit, and a row that misses it is listed under Pending rows.
 
 .. list-table::
    :header-rows: 1
@@ -146,70 +146,88 @@ The figures come from the sign-off run of this tree (make test in a fresh clone 
      - maximum
      - unit
      - bench
-   * - output voltage at 15 mA, reset code
+   * - output voltage at 15 mA, reset code, against the die's vss
+     - 1.101
+     - 1.101
      - 1.102
-     - 1.102
-     - 1.104
      - V
      - system
    * - output voltage after trim, 8 held conditions, 5 samples a corner
-     - 1.100
+     - 1.097
      - 
      - 1.104
      - V
      - trim
    * - error before trim, same samples
-     - -0.03
+     - -0.23
      - 
-     - +1.05
+     - +0.45
      - %
      - trim
    * - ripple at 15 mA, each range
      - 
-     - 15.8 and 16.8
-     - 18.4
+     - 15.3 and 16.4
+     - 18.0
      - mV
      - ripple
    * - deviation on the 0 to 15 mA step, 100 ns edges
      - 
-     - 44.1
-     - 51.8
+     - 44.4
+     - 52.2
      - mV
      - step
    * - deviation on the step back
      - 
-     - 45.3
-     - 52.3
+     - 36.0 and 48.1
+     - 50.8
      - mV
      - step
    * - upper trip over its window edge, 20 samples a corner
-     - 0.83
-     - 0.89 to 1.14
-     - 1.19
+     - 0.81
+     - 0.88 to 1.14
+     - 1.20
      - 
      - trip
    * - lower trip over its window edge, 20 samples a corner
-     - 0.53
-     - 0.74 to 1.52
-     - 1.55
+     - 0.61
+     - 0.85 to 1.48
+     - 1.57
      - 
      - trip
    * - linear loop phase margin, 0 and 15 mA, 0 and 20 pF outside
-     - 48.6
-     - 56.0
-     - 
+     - 48.8
+     - 56.1 and 58.0
+     - 67.0
      - deg
      - loop
    * - start-up to within 2%, 0 and 15 mA
-     - 
-     - 1.45 to 1.55
-     - 1.63
+     - 3.24
+     - 3.68 and 3.70
+     - 4.27
      - us
      - startup
+   * - start-up peak above 1.1 V, 0 and 15 mA
+     - 2.2
+     - 2.2 and 5.4
+     - 7.8
+     - mV
+     - startup
+   * - re-enable at 15 mA to within 2%, and its peak above 1.1 V
+     - 3.22 and 3.9
+     - 3.67 and 5.3
+     - 4.27 and 7.8
+     - us, mV
+     - startup (case 1)
+   * - vout and vin's current with en low and no load
+     - 0.062 and 58
+     - 0.155 and 88
+     - 0.300 and 134
+     - V, uA
+     - disable
    * - efficiency at 15 mA and 1.8 V, each range
      - 79.8
-     - 82.4 and 83.0
-     - 84.7
+     - 82.3 and 82.7
+     - 84.6
      - %
      - efficiency
    * - input current at zero load, 1.8 V, range 0
@@ -219,27 +237,27 @@ The figures come from the sign-off run of this tree (make test in a fresh clone 
      - mA
      - idle (tt only)
    * - switching frequency at 15 mA and 1.8 V, range 0
-     - 2.59
-     - 2.96
-     - 3.25
+     - 2.54
+     - 2.91
+     - 3.20
      - MHz
      - efficiency
    * - switching frequency at 15 mA and 1.8 V, range 1
-     - 2.41
-     - 2.88
-     - 3.40
+     - 2.35
+     - 2.82
+     - 3.32
      - MHz
      - efficiency
    * - conveyor loop phase margin, both trips of each range
-     - 49.4
+     - 49.5
      - 53.7
      - 56.4
      - deg
      - conveyor
    * - vout peak to peak 6 to 8 us after the step back
-     - 
-     - 
-     - 0.05
+     - 0.29
+     - 0.33 and 0.34
+     - 0.45
      - mV
      - step
    * - power PMOS on-resistance
@@ -279,9 +297,9 @@ The figures come from the sign-off run of this tree (make test in a fresh clone 
      - ns
      - model (triangle block bench)
    * - model switching frequency against the transistors, 15 mA
+     - 2.2
      - 
-     - 3.3 and 5.1
-     - 9.4
+     - 8.9
      - %
      - model
    * - logic bench failures and unknown outputs after reset
@@ -306,7 +324,7 @@ The figures come from the sign-off run of this tree (make test in a fresh clone 
 Operation
 ---------
 
-At 15 mA, tt and 1.8 V the converter switches at 2.96 MHz in range 0 and 2.88 MHz in range 1, and the inductor carries 90% and 92% of the load (efficiency bench of the sign-off run, extracted core). The product of window and frequency is fixed by the inductor (An Efficient CMOS LDO-Assisted DC/DC Buck Regulator, Section II, Eq. 3 to 5), so the narrower window of range 1 would switch faster. The sensing chain's delay widens each window, and it now takes 55 to 80 ns at tt (delay bench, extracted core), so both ranges switch near 3 MHz. The system bench prints the delay left after the feed-forward, 40 and 34 ns at the upper and lower trips of range 0 at tt.
+At 15 mA, tt and 1.8 V the converter switches at 2.91 MHz in range 0 and 2.82 MHz in range 1 (efficiency bench of the sign-off run of 944ab33, extracted core). The product of window and frequency is fixed by the inductor (An Efficient CMOS LDO-Assisted DC/DC Buck Regulator, Section II, Eq. 3 to 5), so the narrower window of range 1 would switch faster. The sensing chain's delay widens each window, and it now takes 55 to 80 ns at tt (delay bench, extracted core), so both ranges switch near 3 MHz. The system bench prints the delay left after the feed-forward, 40 and 34 ns at the upper and lower trips of range 0 at tt.
 
 .. image:: plots/switching_range0.png
    :width: 500
@@ -314,14 +332,14 @@ At 15 mA, tt and 1.8 V the converter switches at 2.96 MHz in range 0 and 2.88 MH
 .. image:: plots/switching_range1.png
    :width: 500
 
-The plots are drawn by tools/plot_waves.py from the ripple bench of the sign-off run (tt, 15 mA, extracted core). vout steps at each switching edge, where the inductor's slope changes and the linear stage's current turns.
+The plots are drawn by tools/plot_waves.py from the ripple bench of the sign-off run of 944ab33 (tt, 15 mA, extracted core), with vout taken against the die's vss. vout steps at each switching edge, where the inductor's slope changes and the linear stage's current turns.
 
 Below about 2 mA of load the zero-current detector holds the NMOS off once the inductor current has fallen to 1 to 3 mA, and the converter rests between bursts.
 
 .. image:: plots/step_range0.png
    :width: 500
 
-The plot shows the 0 to 15 mA step and back at tt in range 0 (step bench of the sign-off run, extracted core). Over the corners and both ranges the output deviates by at most 51.8 mV on the step up and 52.3 mV on the step back.
+The plot shows the 0 to 15 mA step and back at tt in range 0 (step bench of the sign-off run, extracted core). Over the corners and both ranges the output deviates by at most 52.2 mV on the step up and 50.8 mV on the step back (sign-off run of 944ab33).
 
 The loop is stable with 0 to 20 pF of pad, board and load capacitance on vout outside the IP. Every bench places 20 pF there, and the loop bench runs with 0 and 20 pF and reports the lower margin.
 
@@ -502,8 +520,8 @@ model/natrail.va is a Verilog-A model of the regulator with the ports of natrail
 - The sensed current is the linear current over the replica ratio of 200. The sensing chain's delay of each edge is split over six equal lags in series, because one first-order lag never settled into a delayed ramp within a half period (Design failures).
 - The delay feed-forward of each range is a term of its own: its lead tau times pmos_on less its running mean, over L, is taken from the sensed current, with the blocking capacitor as a high-pass.
 - The comparator's hysteresis is a continuous bistable node whose threshold moves from the upper to the lower trip as it switches, and the zero-current detector is a second bistable node that opens the NMOS and holds until the next PMOS-on.
-- The power switches and the damping switch are resistances driven by those nodes through a 2 ns driver lag, with body diodes at sw. The NMOS and its body diode return to pgnd, which the substrate link joins to vss (500 ohm by default), and the model carries natrail_power's 200 pF of vin decoupling and its 300 pF damper through 2 ohm.
-- The model has no soft start and no pull-down. At enable its linear stage follows vref at once, and while disabled its rail is held only by the divider.
+- The power switches and the damping switch are resistances driven by those nodes through a 2 ns driver lag, with body diodes at sw. The NMOS and its body diode return to pgnd, which the substrate link joins to vss (500 ohm by default).
+- The model has no soft start, no pull-down and no vin decoupling. At enable its linear stage follows vref at once, and while disabled its rail is held only by the divider. The logic bench places natrail_power's decoupling beside it.
 
 The model bench (command bench model, measure/model.py) takes every parameter from short block benches of the transistors at the corner it runs, through the same netlists as the other benches, and writes them into the model's instance.
 
@@ -959,7 +977,9 @@ The whole circuit regulates at every crossing. The linear loop's zero-load margi
 Run time
 --------
 
-.ci/run in a fresh clone with an empty HOME took 1405 s on 8 cores and 137 CPU-minutes in all, as its closing lines print, against 30 minutes and 180 CPU-minutes. ngspice's analysis adds to 119 CPU-minutes of that. The table gives each bench's analysis time a run, with ngspice on one thread a run and the extracted core, from the logs of that sign-off run. The flow bench runs OpenROAD and the logic bench Icarus besides, which the table leaves out. The trip bench took 34 s a run before its ramp was made slow only through each trip's stretch, and the trim bench 199 s before its loaded means were taken from 1.8 to 3 us. Three runs of the design before those changes took 167, 179 and 188 CPU-minutes.
+On this machine the sign-off of this tree runs over its bounds. In .ci/run on commit 944ab33 the simulations of signoff/natrail.toml took 3108 s and its faults 307 s on 8 cores, against 30 minutes for the whole sign-off, and the run stopped on the model bench before .ci/run printed its CPU. A whole-circuit run took 300 to 470 s of analysis there while all 8 cores were busy. The previous tree's system bench took 187 s on this machine with it nearly idle, and this tree's 206 s, so the board adds about a tenth and the rest is the machine. The table below is from the last recorded sign-off of the previous tree, on another machine.
+
+For the previous tree, .ci/run in a fresh clone with an empty HOME took 1405 s on 8 cores and 137 CPU-minutes in all, as its closing lines print, against 30 minutes and 180 CPU-minutes. ngspice's analysis adds to 119 CPU-minutes of that. The table gives each bench's analysis time a run, with ngspice on one thread a run and the extracted core, from the logs of that sign-off run. The flow bench runs OpenROAD and the logic bench Icarus besides, which the table leaves out. The trip bench took 34 s a run before its ramp was made slow only through each trip's stretch, and the trim bench 199 s before its loaded means were taken from 1.8 to 3 us. Three runs of the design before those changes took 167, 179 and 188 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -1022,7 +1042,7 @@ Each whole-circuit run solves its operating point with the comparator held low b
 Pending rows
 ------------
 
-signoff/pending lists each row that the sign-off run of this tree does not meet, with its figure. No part of the specification is left unbuilt.
+signoff/pending lists each row that the sign-off run does not meet, with its figure, and the runs outside CI that miss a bound.
 
 .. list-table::
    :header-rows: 1
@@ -1031,17 +1051,29 @@ signoff/pending lists each row that the sign-off run of this tree does not meet,
      - figure on the extracted core
      - reason
    * - trip_low, 0.7 to 1.3 of the lower window edge
-     - 0.53 to 1.55, 17 of 120 samples outside, 14 of them in range 1
+     - 0.61 to 1.57, 21 of 120 samples outside, 16 of them in range 1 (944ab33). The core's own configuration, at tt, reads 0.85 to 1.48 with 7 of 40 outside
      - the replica unit's own mismatch is 10 to 18% of the lower trip of range 1 at 0.6 mA of class-AB quiescent (Trip points), and three recorded attempts (Design failures) left samples outside
    * - switching_frequency_range0 (the project's row), 4.2 to 7.8 MHz at 1.8 V
-     - 2.59 to 3.25 MHz
+     - 2.54 to 3.20 MHz
      - the sensing chain decides in 47 to 70 ns with the feed-forward out, and the feed-forward's lead in operation is 16 to 23 ns
    * - switching_frequency_range1 (the project's row), 8.4 to 15.6 MHz at 1.8 V
-     - 2.41 to 3.40 MHz
+     - 2.35 to 3.32 MHz
      - the chain takes 58 to 90 ns, and the feed-forward of range 1 is held under its window's bound of about 20 ns and leads by 9 to 11 ns in operation
    * - crossing_phase_margin, 45 degrees, outside CI
      - 41.3 degrees at ss, -40 C, 1.65 V with resistors and capacitors low (make crossings, schematic)
      - the low MIM capacitance lifts the crossover to 29 MHz, and more Miller capacitance would take the ripple at ff_hot past 20 mV
+   * - sw in make shutdown, -0.8 V at the lowest
+     - -0.80 V at ss_cold on this tree, -0.84 V on the tree before
+     - the power NMOS's body diode conducts in each dead time. The switches move to devices rated for the swing next
+   * - rating of the devices that see sw
+     - not built
+     - the power switches are 1.8 V devices, and vin - sw exceeds their 1.95 V in each dead time
+   * - loop with 50 to 200 pF outside, outside CI
+     - 42.2, 29.3 and 14.8 degrees at zero load at ff_hot (make loop_capacitance)
+     - the datasheet allows 0 to 20 pF outside, and compensation for more is later work
+   * - sign-off run time, 30 minutes on 8 cores and 180 CPU-minutes
+     - 3108 s of simulation and 307 s of faults for signoff/natrail.toml (944ab33)
+     - see Run time
 
 sign-off's reports of signoff/natrail.toml label every row as judged on the schematic, although each run's netlist (cells.spice in its folder) holds the merged extraction of natrail_core, and the datasheet gives those figures as from the extracted core. doc/failures.rst keeps the failures met in the design.
 

@@ -217,4 +217,4 @@ With the soft start released by ready and the pull-down by active, vout rose to 
 
 Model on the two-ground board
 -----------------------------
-The logic bench's model run stopped at 2.9 us, when en first rose, with a timestep of 1e-21 s at vin. The model had no supply decoupling, so the die's vin was the 1 pF pad alone on the 1 nH bond wire, and its switch edges rang that at about 5 GHz with nothing to damp it. The model now carries natrail_power's 200 pF of decoupling and its 300 pF damper through 2 ohm, and the logic bench runs (logic bench, tt).
+The logic bench's model run stopped at 2.9 us, when en first rose, with a timestep of 1e-21 s at vin. The model had no supply decoupling, so the die's vin was the 1 pF pad alone on the 1 nH bond wire, and its switch edges rang that at about 5 GHz with nothing to damp it. Given natrail_power's 200 pF of decoupling and its 300 pF damper through 2 ohm, the model ran the logic bench, but the model bench's run stopped the same way at the board's node at ff_hot in range 1 (sign-off run of 944ab33), and at tt in range 1 and ss_cold in range 0 with the decoupling set to zero but its node kept. The model is back as it was, and the logic bench places the decoupling and damper beside the model in its own deck, which runs (logic bench, tt).

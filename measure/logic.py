@@ -114,6 +114,11 @@ def model_deck(root, program, osdi):
 
 nmodel vin_die vss_die pgnd_die vout sw vref iref en_pin range_pin trim0_pin trim1_pin trim2_pin trim3_pin natrail
 .model natrail natrail_model
+* natrail_power's vin decoupling and damper, which the model leaves out. Without them the die's vin
+* is the pad alone, and the model's switch edges ring it on the bond wire until the run stops.
+cdecouple vin_die vss_die 200p
+cdamper vin_die damper 300p
+rdamper damper vss_die 2
 * a resistive load, so that vout falls to zero once en is low
 rload vout vss_die {LOAD_OHMS}
 .option method=gear

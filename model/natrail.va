@@ -8,7 +8,7 @@ electrical vin, vss, pgnd, vout, sw, vref, iref, en, range, trim0, trim1, trim2,
 // Every state below is an internal node whose voltage is the state itself, settling as
 // time * d(state)/dt = target - state. Currents in the sensing chain are carried in uA.
 electrical chain1, chain2, chain3, chain4, chain5;
-electrical amplified, drive, sensed, average, state, driven, zero, blank, held, closed, damper;
+electrical amplified, drive, sensed, average, state, driven, zero, blank, held, closed;
 
 // linear stage
 (* type="instance" *) parameter real divider_gain = 1.1/0.6 from (0:inf);   // vout over vref at code 8
@@ -59,9 +59,6 @@ electrical amplified, drive, sensed, average, state, driven, zero, blank, held, 
 (* type="instance" *) parameter real zcd_width = 0.1e-3 from (0:inf);
 (* type="instance" *) parameter real blank_time = 3e-9 from (0:inf);
 (* type="instance" *) parameter real substrate = 500 from (0:inf);          // pgnd to vss through the substrate
-(* type="instance" *) parameter real c_decouple = 200e-12 from [0:inf);     // natrail_power's vin decoupling
-(* type="instance" *) parameter real c_damper = 300e-12 from [0:inf);       // and its damper
-(* type="instance" *) parameter real r_damper = 2 from (0:inf);
 (* type="instance" *) parameter real logic_width = 0.05 from (0:inf);
 
 analog function real settle;
@@ -125,12 +122,6 @@ analog begin
     I(sw, vout) <+ damp*V(sw, vout)/rdamp;
     I(sw, pgnd) <+ ddt(c_sw*V(sw, pgnd));
     I(pgnd, vss) <+ V(pgnd, vss)/substrate;
-
-    // supply decoupling
-    // Without it the die's vin is the pad alone, and the switch edges ring the bond wire at GHz.
-    I(vin, vss) <+ ddt(c_decouple*V(vin, vss));
-    I(vin, damper) <+ V(vin, damper)/r_damper;
-    I(damper, vss) <+ ddt(c_damper*V(damper, vss));
 
     // body diodes
     body_n = diode_is*(limexp(V(pgnd, sw)/(diode_n*$vt)) - 1);

@@ -20,30 +20,33 @@ Below the lower trip the converter rests and the linear stage supplies the load.
 
 ## Results
 
-Every figure below is from the sign-off run that `make test` makes in a fresh clone of this tree, as .ci/run runs it, and names its bench. Every bench simulates natrail_core from its merged Magic extraction (capacitance only) and every other block from its schematic; the sign-off report of signoff/natrail.toml labels its rows "on the schematic" all the same. The worst value over the corners tt, ss_cold and ff_hot is given unless a corner is named. doc/datasheet.rst gives the minimum, typical and maximum of each.
+The figures below come from the sign-off run of signoff/natrail.toml that .ci/run made in a fresh clone of commit 944ab33, whose circuits and benches this tree keeps, and name their bench. That run stopped with SIGNOFF FAIL, because the model bench's run at ff_hot in range 1 stopped on a timestep after the model had been given the vin decoupling. The model is now as it was in commit c4dbe89, and the logic bench places the decoupling beside it. The model row below is from the sign-off run that .ci/run made on c4dbe89, whose model and circuits this tree keeps, and which stopped only on the logic bench. The logic row is from signoff sim of the logic bench on this tree. The whole .ci/run was not run again on this tree. Every bench simulates natrail_core from its merged Magic extraction (capacitance only) and every other block from its schematic. The sign-off report of signoff/natrail.toml labels its rows "on the schematic" all the same. The worst value over the corners tt, ss_cold and ff_hot is given unless a corner is named. doc/datasheet.rst gives the minimum, typical and maximum of each.
 
 | figure | limit | value | bench, corner |
 |---|---|---|---|
-| mean vout at 15 mA, reset code | 1.078 to 1.122 V | 1.102 V at tt, 1.102 to 1.104 V | system, all |
-| mean vout after trim, 8 held conditions, 5 mismatch samples | 1.078 to 1.122 V | 1.100 to 1.104 V (error before trim -0.03 to +1.05%) | trim, all |
-| ripple at 15 mA | 20 mV | 15.8 to 18.4 mV | ripple, all |
-| deviation on the 0 to 15 mA step and back | 120 mV | 51.8 mV up, 52.3 mV back | step, all |
-| upper trip over window, 20 mismatch samples | 0.7 to 1.3 | 0.83 to 1.19 | trip, all |
-| lower trip over window, 20 mismatch samples | 0.7 to 1.3 | 0.53 to 1.55 (17 of 120 outside, unmet) | trip, all |
-| phase margin at 0 and 15 mA, 0 and 20 pF outside | 45 deg | 48.6 deg | loop, all |
-| start-up to within 2% | 20 us | 1.63 us | startup, all |
-| efficiency at 15 mA, 1.8 V | 70% | 79.8% (82.4% at tt) | efficiency, all |
+| mean vout at 15 mA, reset code, against the die's vss | 1.078 to 1.122 V | 1.101 V at tt, 1.101 to 1.102 V | system, all |
+| mean vout after trim, 8 held conditions, 5 mismatch samples | 1.078 to 1.122 V | 1.097 to 1.104 V (error before trim -0.23 to +0.45%) | trim, all |
+| ripple at 15 mA, against the die's vss | 20 mV | 15.3 to 18.0 mV | ripple, all |
+| deviation on the 0 to 15 mA step and back | 120 mV | 52.2 mV up, 50.8 mV back | step, all |
+| upper trip over window, 20 mismatch samples | 0.7 to 1.3 | 0.81 to 1.20 | trip, all |
+| lower trip over window, 20 mismatch samples | 0.7 to 1.3 | 0.61 to 1.57 (21 of 120 outside, unmet) | trip, all |
+| phase margin at 0 and 15 mA, 0 and 20 pF outside | 45 deg | 48.8 deg | loop, all |
+| start-up to within 2% | 20 us | 4.27 us | startup, all |
+| efficiency at 15 mA, 1.8 V | 70% | 79.8% (82.3% and 82.7% at tt) | efficiency, all |
 | zero-load input current | 1.5 mA | 1.07 mA | idle, tt |
-| model's switching frequency against the transistors, each range | 15% | 9.4% | model, all |
-| natrail_ctrl bench failures and unknown outputs after reset | 0 | 0 and 0 | logic, once |
+| natrail_ctrl bench failures and unknown outputs after reset | 0 | 0 and 0 | logic, once (signoff sim on this tree) |
 | natrail_ctrl setup and hold slack, slow and fast Liberty corners, 5% derate | 0 ns | 4.38, 4.75, 0.98 and 0.30 ns | flow, once |
 | natrail_ctrl detailed-route violations | 0 | 0 | flow, once |
-| power PMOS and NMOS on-resistance at ss, -40 C, 1.65 V (the project's rows, as the model takes them) | 2 ohm | 1.81 and 1.81 ohm | model, ss_cold |
-| conveyor's own phase margin at both trips of each range (the project's row) | 45 deg | 49.4 deg | conveyor, all |
-| vout from 6 to 8 us after the step back to zero load (the project's row) | 5 mV | 0.05 mV | step, all |
-| switching frequency at 15 mA, 1.8 V, range 0 and range 1 (the project's rows) | 4.2 to 7.8 and 8.4 to 15.6 MHz | 2.59 to 3.25 and 2.41 to 3.40 MHz (unmet) | efficiency, all |
+| start-up peak above 1.1 V, 0 and 15 mA (the project's row) | 120 mV | 7.8 mV | startup, all |
+| re-enable at 15 mA to within 2%, and its peak (the project's rows) | 20 us, 120 mV | 4.27 us, 7.8 mV | startup, all |
+| vout and vin's current with en low and no load (the project's rows) | 0.35 V, 150 uA | 0.30 V, 134 uA | disable, all |
+| power PMOS and NMOS on-resistance at ss, -40 C, 1.65 V (the project's rows) | 2 ohm | 1.81 and 1.81 ohm | model, ss_cold |
+| conveyor's own phase margin at both trips of each range (the project's row) | 45 deg | 49.5 deg | conveyor, all |
+| vout from 6 to 8 us after the step back to zero load (the project's row) | 5 mV | 0.45 mV | step, all |
+| switching frequency at 15 mA, 1.8 V, range 0 and range 1 (the project's rows) | 4.2 to 7.8 and 8.4 to 15.6 MHz | 2.54 to 3.20 and 2.35 to 3.32 MHz (unmet) | efficiency, all |
+| model's switching frequency against the transistors, each range | 15% | 8.9% (2.2% at best) | model, all (sign-off run of c4dbe89) |
 
-natrail_core passes DRC in Magic and KLayout and matches its schematic in netgen, with an area of 68,671 um2. Three planted faults in signoff/natrail.toml (a quarter-size Miller capacitor, a power PMOS with a tenth of its fingers, and a shift register that resets to zero) and one in signoff/natrail_core.toml (the replica on the output plate) are each caught. .ci/run took 1405 s on 8 cores and 137 CPU-minutes.
+natrail_core passes DRC in Magic and KLayout and matches its schematic in netgen, with an area of 70,111 um2 (signoff run of signoff/natrail_core.toml on this tree, outside .ci/run, SIGNOFF OPEN on its lower trip: 0.85 to 1.48, 7 of 40 samples outside at tt). Three planted faults in signoff/natrail.toml (a quarter-size Miller capacitor, a power PMOS with a tenth of its fingers, and a shift register that resets to zero) and one in signoff/natrail_core.toml (the replica on the output plate) are each caught. The simulations of signoff/natrail.toml took 3108 s and its faults 307 s on 8 cores, over the 30 minutes that the sign-off is allowed, and signoff/pending says why.
 
 signoff/pending lists every row not met, each with its measured figure.
 
