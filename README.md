@@ -20,7 +20,7 @@ Below the lower trip the converter rests and the linear stage supplies the load.
 
 ## Results
 
-The figures below come from the sign-off run of signoff/natrail.toml that .ci/run made in a fresh clone of commit 944ab33, whose circuits and benches this tree keeps, and name their bench. That run stopped with SIGNOFF FAIL, because the model bench's run at ff_hot in range 1 stopped on a timestep after the model had been given the vin decoupling. The model is now as it was in commit c4dbe89, and the logic bench places the decoupling beside it. The model row below is from the sign-off run that .ci/run made on c4dbe89, whose model and circuits this tree keeps, and which stopped only on the logic bench. The logic row is from signoff sim of the logic bench on this tree. The whole .ci/run was not run again on this tree. Every bench simulates natrail_core from its merged Magic extraction (capacitance only) and every other block from its schematic. The sign-off report of signoff/natrail.toml labels its rows "on the schematic" all the same. The worst value over the corners tt, ss_cold and ff_hot is given unless a corner is named. doc/datasheet.rst gives the minimum, typical and maximum of each.
+The figures below come from the sign-off run of signoff/natrail.toml that .ci/run made in a fresh clone of commit 944ab33, whose circuits and benches this tree keeps, and name their bench. That run stopped with SIGNOFF FAIL, because the model bench's run at ff_hot in range 1 stopped on a timestep after the model had been given the vin decoupling. The model is now as it was in commit c4dbe89, and the logic bench places the decoupling beside it. The model row below is from the sign-off run that .ci/run made on c4dbe89, whose model and circuits this tree keeps, and which stopped only on the logic bench. signoff sim of the model bench on this tree at tt and ss_cold in both ranges gave the same figures. The logic row is from signoff sim of the logic bench on this tree. The whole .ci/run was not run again on this tree. Every bench simulates natrail_core from its merged Magic extraction (capacitance only) and every other block from its schematic. The sign-off report of signoff/natrail.toml labels its rows "on the schematic" all the same. The worst value over the corners tt, ss_cold and ff_hot is given unless a corner is named. doc/datasheet.rst gives the minimum, typical and maximum of each.
 
 | figure | limit | value | bench, corner |
 |---|---|---|---|
