@@ -14,7 +14,7 @@ xpass vref ready ramp_top vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 
 * ramp resistor, about 505 kohm
 * With the capacitor and the OTA's input the ramp's time constant is 0.59 to 0.83 us over the
-* corners, so the mean output settles 3.1 to 4.1 us after enable.
+* corners, so the mean output settles 3.2 to 4.3 us after enable.
 xramp_r1 ramp_top ramp_1 vss sky130_fd_pr__res_high_po w=0.35 l=136
 xramp_r2 ramp_1 ramp_2 vss sky130_fd_pr__res_high_po w=0.35 l=136
 xramp_r3 ramp_2 ramp_3 vss sky130_fd_pr__res_high_po w=0.35 l=136
