@@ -1,4 +1,4 @@
-"""Synthetic waveforms with known answers, written as ngspice's wrdata writes them."""
+"""Synthetic waveforms with known answers, written as ngspice's wrdata and write commands write them."""
 import numpy as np
 
 
@@ -9,6 +9,19 @@ def write(path, columns):
         handle.write(" ".join(names) + "\n")
         for row in data:
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def write_raw(path, columns, flags="real"):
+    """The columns as ngspice's write command writes a binary raw file, the first column being the scale."""
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names]).astype("<f8")
+    kinds = ["time"] + ["current" if name.startswith("i(") else "voltage" for name in names[1:]]
+    lines = ["Title: synthetic run", "Plotname: Transient Analysis", f"Flags: {flags}",
+             f"No. Variables: {len(names)}", f"No. Points: {len(data)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(zip(names, kinds))]
+    with open(path, "wb") as handle:
+        handle.write(("\n".join(lines) + "\nBinary:\n").encode())
+        handle.write(data.tobytes())
 
 
 def buck(stop=8e-6, step=0.5e-9, frequency=5e6, ripple=0.012, vin=1.8, vout=1.1, load=15e-3,
