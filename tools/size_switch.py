@@ -1,121 +1,152 @@
 #!/usr/bin/env python3
-"""Sizes of natrail_power, natrail_zcd and natrail_driver from the gm/ID tables."""
+"""Sizes of natrail_power's 5 V switches and of their gate buffers, from ngspice runs of the decks
+in benches/dev."""
+import concurrent.futures
 import math
-import sys
+import os
+import re
+import subprocess
 
-sys.path.insert(0, __file__.rsplit("/", 1)[0])
-from gmid import Device  # noqa: E402
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DECKS = os.path.join(ROOT, "benches", "dev")
+OUT = os.path.join(ROOT, "build", "size_switch")
 
-VIN_MIN = 1.65
-VIN = 1.8
-RON_TARGET = 1.75
-FINGER = 5.0
-# junction of one unshared finger, 0.29 um of diffusion beside the gate
-DIFFUSION = 0.29
+CORNERS = {"ss_cold": "ss, -40 C, 1.65 V", "tt": "tt, 27 C, 1.8 V", "ff_hot": "ff, 105 C, 1.95 V"}
+DEVICES = {"p": "pfet_g5v0d10v5", "n": "nfet_g5v0d10v5"}
+RON_TARGET = 2.0
+MARGIN = 0.05
+FINGER_STEP = {"p": 4, "n": 2}
 
-# the square-law triode estimate below misses velocity saturation, which at L = 0.15 um
-# lowers the NMOS saturation current far more than its triode conductance; the factor is
-# the switch bench's measured on-resistance over this estimate at ss, -40 C
-BENCH_FACTOR = {"nfet_01v8": 0.69, "pfet_01v8": 1.0}
-
-SWITCH_FREQUENCY = 12e6
 OUTPUT_POWER = 1.1 * 15e-3
+FREQUENCIES = {"today": 3e6, "range 0": 6e6, "range 1": 12e6}
 
-TRIP_CURRENT = 2e-3
-UNIT_CURRENT = 5e-6
-# The detector decides about 115 ns after its static trip on the 23 mA/us freewheel slope
-# (switch bench at tt), because detect charges with only about 0.1 uA per mV of overdrive.
-# The static trip is raised by that lag.
-DECISION_LAG = 2.7e-3
-TIMER_DELAY = 0.35e-6
-TIMER_CAPACITANCE = 1e-12
-HIGH_PO_SHEET = 325.0
-HIGH_PO_WIDTH = 0.35
-
-# Pelgrom coefficients of the kit in V um
-AVT = {"nfet_01v8": 3.356e-3, "pfet_01v8": 5.856e-3}
+# The PMOS turns on slowly, so that the current spike into sw stays small as the PMOS takes the
+# inductor current over from the NMOS's body diode and recovers that diode.
+EDGES = {"pg_rise": 1.5e-9, "pg_fall": 4e-9, "ng_rise": 1.5e-9, "ng_fall": 1.5e-9}
+PULLS = {"pg_rise": "pg_up", "pg_fall": "pg_down", "ng_rise": "ng_up", "ng_fall": "ng_down"}
+EDGE_TOLERANCE = 0.1
+# 1.8 V stages and one 5 V stage per buffer, after a unit gate. The counts keep the driver's polarity.
+STAGES = {"pg": 4, "ng": 3}
 
 
-def on_resistance_width(device):
-    """Resistance times width at ss, -40 C with the gate at VIN_MIN."""
-    values = Device("ss", device, 0.15).at_vgs(VIN_MIN)
-    overdrive = VIN_MIN - values["vth_v"]
-    # the table is taken at VDS = 0.6 V, in triode when the overdrive exceeds it
-    drain = min(0.6, overdrive)
-    gain = values["id_per_um_a"] / (overdrive * drain - drain ** 2 / 2)
-    return BENCH_FACTOR[device] / (gain * overdrive)
+def run(deck, name, **params):
+    """Measurements printed by one batch run of a deck, with its .param's set through -D."""
+    options = [item for key, value in params.items() for item in ("-D", f"{key}={value}")]
+    result = subprocess.run(["ngspice", "-b", *options, os.path.join(DECKS, deck)],
+                            capture_output=True, text=True, cwd=OUT)
+    log = os.path.join(OUT, f"{name}.log")
+    with open(log, "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"(?m)^Error", result.stdout + result.stderr):
+        raise SystemExit(f"{deck} failed, see {log}")
+    return {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+)\s+=\s+(\S+)", result.stdout)}
 
 
-def switches():
-    widths = {}
-    for device in ("pfet_01v8", "nfet_01v8"):
-        ron_width = on_resistance_width(device)
-        fingers = math.ceil(ron_width / RON_TARGET / FINGER)
-        width = fingers * FINGER
-        gate = Device("tt", device, 0.15).at_vgs(VIN)["cgg_per_um_f"] * width
-        drive = gate * VIN ** 2 * SWITCH_FREQUENCY
-        print(f"{device}: {ron_width:.0f} ohm um at ss -40 C, {fingers} fingers of {FINGER} um "
-              f"for {ron_width / width:.2f} ohm (target {RON_TARGET}), gate {gate * 1e12:.2f} pF, "
-              f"drive {drive * 1e3:.3f} mW at 12 MHz ({100 * drive / OUTPUT_POWER:.2f}% of the output)")
-        widths[device] = (fingers, gate)
-    print(f"finger junction: ad = as = {FINGER * DIFFUSION:.2f} um2, pd = ps = {2 * (FINGER + DIFFUSION):.2f} um")
-    return widths
+def switches(fingers):
+    print("on-resistance of one finger, gate at full vin, 10 mV across")
+    for corner, label in CORNERS.items():
+        print(f"  {label}: " + ", ".join(f"{device} {fingers[corner][f'on_resistance_{side}']:.0f} ohm"
+                                         for side, device in DEVICES.items()))
+    counts = {}
+    width = fingers["tt"]["finger"] * 1e6
+    for side, device in DEVICES.items():
+        resistance = fingers["ss_cold"][f"on_resistance_{side}"]
+        step = FINGER_STEP[side]
+        counts[side] = step * math.ceil(resistance / (RON_TARGET * (1 - MARGIN)) / step)
+        spread = ", ".join(f"{fingers[corner][f'on_resistance_{side}'] / counts[side]:.2f} ohm at {corner}"
+                           for corner in CORNERS)
+        print(f"{device}: {counts[side]} fingers of {width:.0f} um, L {fingers['tt']['finger_length'] * 1e6:.1f} um "
+              f"({counts[side] * width:.0f} um) for {RON_TARGET} ohm less {MARGIN:.0%}, {spread}")
+    return counts
 
 
-def buffers(widths):
-    unit = (Device("tt", "nfet_01v8", 0.15).at_vgs(VIN)["cgg_per_um_f"] * 1.0
-            + Device("tt", "pfet_01v8", 0.15).at_vgs(VIN)["cgg_per_um_f"] * 2.0)
-    for name, device, stages in (("pg", "pfet_01v8", 4), ("ng", "nfet_01v8", 3)):
-        load = widths[device][1]
-        taper = (load / unit) ** (1 / (stages + 1))
-        sizes = [taper ** k for k in range(1, stages + 1)]
-        print(f"{name} buffer: load {load * 1e12:.2f} pF, {stages} stages after a unit gate "
-              f"(nfet 1 um, pfet 2 um, {unit * 1e15:.1f} fF), taper {taper:.1f}, stage multiples "
-              + ", ".join(f"{size:.0f}" for size in sizes))
+def gate_charge(tt, counts):
+    supply = tt["supply"]
+    print(f"gate charge at tt over 0 to {supply:.2f} V, with the drain at the source and over the switching edge")
+    total = 0.0
+    for side, device in DEVICES.items():
+        gate, edge = abs(tt[f"gate_charge_{side}"]), abs(tt[f"edge_charge_{side}"])
+        total += edge * counts[side]
+        print(f"  {device}: {gate * 1e15:.2f} fC ({gate / supply * 1e15:.2f} fF) and {edge * 1e15:.2f} fC a finger, "
+              f"{gate / supply * counts[side] * 1e12:.2f} pF and {edge * counts[side] * 1e12:.2f} pC a switch")
+    for name, frequency in FREQUENCIES.items():
+        power = total * supply * frequency
+        print(f"gate drive at {frequency / 1e6:.0f} MHz ({name}): {power * 1e3:.3f} mW, "
+              f"{power / OUTPUT_POWER:.2%} of the {OUTPUT_POWER * 1e3:.1f} mW output")
 
 
-def detector(widths):
-    nmos_width = widths["nfet_01v8"][0] * FINGER
-    # the replica is a string of power fingers, so its ratio holds over corners
-    series = round((TRIP_CURRENT + DECISION_LAG) / UNIT_CURRENT * FINGER / nmos_width)
-    ratio = nmos_width * series / FINGER
-    static = ratio * UNIT_CURRENT
-    print(f"replica: {series} fingers in series, ratio {ratio:.0f}, static trip {static * 1e3:.2f} mA, "
-          f"{(static - DECISION_LAG) * 1e3:.2f} mA after the decision lag")
-
-    # a larger pair couples the sw ramp into the shared gate through its own gate capacitance
-    width, length = 40.0, 2.0
-    sense = Device("tt", "nfet_01v8", length)
-    density = UNIT_CURRENT / width
-    index = int(abs(sense.table["id_per_um_a"] - density).argmin())
-    sense_gm_id = sense.table["gm_id_per_v"][index]
-    source = Device("tt", "pfet_01v8", 2.0)
-    index = int(abs(source.table["id_per_um_a"] - UNIT_CURRENT / 8.0).argmin())
-    source_gm_id = source.table["gm_id_per_v"][index]
-    sense_sigma = math.sqrt(2) * AVT["nfet_01v8"] / math.sqrt(width * length)
-    # each source is sixteen bias units, four in parallel four times in series
-    source_sigma = math.sqrt(2) * AVT["pfet_01v8"] / math.sqrt(16 * 8.0 * 2.0) * source_gm_id / sense_gm_id
-    offset = math.hypot(sense_sigma, source_sigma)
-    ron_tt = on_resistance_width("nfet_01v8") / nmos_width / 0.9
-    print(f"comparator pair nfet {width}/{length}: gm/ID {sense_gm_id:.1f}, sigma {sense_sigma * 1e3:.2f} mV; "
-          f"sources gm/ID {source_gm_id:.1f}, {source_sigma * 1e3:.2f} mV referred to sw; "
-          f"offset {offset * 1e3:.2f} mV, 3 sigma {3 * offset / ron_tt * 1e3:.2f} mA at about {ron_tt:.2f} ohm")
+def switch_node(tt, counts):
+    supply = tt["supply"]
+    print(f"finger diffusion: ad = as = {tt['drain_area'] * 1e12:.2f} um2, "
+          f"pd = ps = {tt['drain_perimeter'] * 1e6:.2f} um")
+    junctions = overlaps = 0.0
+    for side, device in DEVICES.items():
+        overlap = tt[f"overlap_charge_{side}"] / supply
+        junction = tt[f"drain_charge_{side}"] / supply - overlap
+        junctions += junction * counts[side]
+        overlaps += overlap * counts[side]
+        print(f"  {device} off, sw from 0 to {supply:.2f} V: junction {junction * 1e15:.2f} fF, "
+              f"gate overlap {overlap * 1e15:.2f} fF a finger")
+    print(f"sw capacitance of both switches at tt: junctions {junctions * 1e12:.2f} pF, "
+          f"{(junctions + overlaps) * 1e12:.2f} pF with the gate overlaps")
 
 
-def timer():
-    resistance = TIMER_DELAY / math.log(2) / TIMER_CAPACITANCE
-    side = math.sqrt(TIMER_CAPACITANCE / 2e-15)
-    length = resistance / HIGH_PO_SHEET * HIGH_PO_WIDTH
-    print(f"timer: {TIMER_DELAY * 1e6:.2f} us to half supply, cap_mim_m3_1 {side:.1f} um square, "
-          f"res_high_po {resistance / 1e3:.0f} kohm, w {HIGH_PO_WIDTH} l {length:.0f} um "
-          f"(four segments of {length / 4:.1f} um)")
+def buffers(tt, counts):
+    supply = tt["supply"]
+    unit = abs(tt["unit_charge"]) / supply
+    finger = {side: abs(tt[f"gate_charge_{side}"]) / supply for side in DEVICES}
+    miller = (abs(tt["edge_charge_p"]) - abs(tt["gate_charge_p"])) / supply * counts["p"]
+
+    # first guess from an RC edge, then scaled by the edges found
+    loads = {"pg": finger["p"] * counts["p"] + miller, "ng": finger["n"] * counts["n"]}
+    last = {}
+    for edge, pull in PULLS.items():
+        side = "p" if pull.endswith("up") else "n"
+        last[pull] = max(1, round(2.2 * tt[f"on_resistance_{side}"] * loads[edge.split("_")[0]] / EDGES[edge]))
+
+    for attempt in range(4):
+        sizes = {"pmos_fingers": counts["p"], "nmos_fingers": counts["n"], "miller": f"{miller:.4g}", **last}
+        tapers = {}
+        for gate, stages in STAGES.items():
+            load = last[f"{gate}_up"] * finger["p"] + last[f"{gate}_down"] * finger["n"]
+            tapers[gate] = (load / unit) ** (1 / stages)
+            for stage in range(1, stages):
+                sizes[f"{gate}_{stage}"] = round(tapers[gate] ** stage)
+        result = run("switch_buffer.sp", f"switch_buffer_{attempt}", **sizes)
+        ratios = {edge: result[edge] / target for edge, target in EDGES.items()}
+        if all(abs(ratio - 1) < EDGE_TOLERANCE for ratio in ratios.values()):
+            break
+        for edge, pull in PULLS.items():
+            last[pull] = max(1, round(last[pull] * ratios[edge]))
+
+    print(f"buffers at tt after a unit gate (nfet_01v8 1 um, pfet_01v8 2 um, {unit * 1e15:.2f} fF), "
+          f"10 to 90% edges into the switch with its drain at the source")
+    print(f"  pg load {loads['pg'] * 1e12:.2f} pF, the PMOS's gate and {miller * 1e12:.2f} pF "
+          f"for its charge over the sw swing")
+    for gate, stages in STAGES.items():
+        multiples = ", ".join(str(sizes[f"{gate}_{stage}"]) for stage in range(1, stages))
+        print(f"  {gate}: taper {tapers[gate]:.2f}, 1.8 V stages on vin and vss of {multiples} units, "
+              f"last stage {sizes[f'{gate}_up']} pfet_g5v0d10v5 fingers on vin and {sizes[f'{gate}_down']} "
+              f"nfet_g5v0d10v5 fingers on pgnd ({tapers[gate] ** stages:.0f} units)")
+    for edge, target in EDGES.items():
+        print(f"  {edge.replace('_', ' ')} {result[edge] * 1e9:.2f} ns (aim {target * 1e9:.1f} ns)")
+    return result
+
+
+def delay(result):
+    print("delay from the unit gate's input to the gate's half swing at tt: "
+          + ", ".join(f"{edge.replace('_', ' ')} {result[f'{edge}_delay'] * 1e9:.2f} ns" for edge in EDGES))
 
 
 def main():
-    widths = switches()
-    buffers(widths)
-    detector(widths)
-    timer()
+    os.makedirs(OUT, exist_ok=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        runs = {corner: pool.submit(run, f"switch_finger_{corner}.sp", f"switch_finger_{corner}") for corner in CORNERS}
+        fingers = {corner: future.result() for corner, future in runs.items()}
+    counts = switches(fingers)
+    gate_charge(fingers["tt"], counts)
+    switch_node(fingers["tt"], counts)
+    delay(buffers(fingers["tt"], counts))
 
 
 if __name__ == "__main__":
