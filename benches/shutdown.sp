@@ -13,12 +13,14 @@ bload vout vss_die i=15m*min(max(v(vout,vss_die),0)/0.9,1)*min(max((15.1u - 10u*
 
 .ic v(xdut.xcore.stage)={vdd} v(xdut.xdriver.hold)={vdd} v(xdut.xdriver.hold_b)=0
 
-.option interp
 .control
 set num_threads=1
-save v(vout) v(vss_die) v(sw) v(en) i(linductor) v(xdut.active)
+* Every node is kept at the solver's own points, so that the ratings read each device's terminals
+* between the grid's samples. The figures read the same vectors on the 0.5 ns grid.
+save all
 tran 0.5n 8u
 rusage time
+write ratings.raw
 let output = v(vout) - v(vss_die)
 meas tran vout_max_v max output from=4.5u to=8u
 meas tran vout_min_v min output from=4.5u to=6u
@@ -26,6 +28,7 @@ meas tran sw_max_v max v(sw) from=4.5u to=8u
 meas tran sw_min_v min v(sw) from=4.5u to=8u
 meas tran inductor_at_en_a find i(linductor) when v(en)=0.9 fall=1
 meas tran active_off_s when v(xdut.active)=0.9 fall=1
+linearize output v(sw) v(en) i(linductor) v(xdut.active)
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt output v(sw) v(en) i(linductor) v(xdut.active)

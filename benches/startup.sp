@@ -19,15 +19,18 @@ bload vout vss_die i={iload}*min(max(v(vout,vss_die),0)/0.9,1)
 
 .ic v(xdut.xcore.stage)={vdd} v(xdut.xdriver.hold)={vdd} v(xdut.xdriver.hold_b)=0
 
-.option interp
 .control
 set num_threads=1
-save v(vout) v(vss_die) v(en) v(xdut.ready) v(xdut.pg) v(xdut.active) v(xdut.reference)
+* Every node is kept at the solver's own points, so that the ratings read each device's terminals
+* between the grid's samples. The figures read the same vectors on the 0.5 ns grid.
+save all
 tran 0.5n 10u
 rusage time
+write ratings.raw
 set wr_singlescale
 set wr_vecnames
 let output = v(vout) - v(vss_die)
+linearize output v(en) v(xdut.ready) v(xdut.pg) v(xdut.active) v(xdut.reference)
 wrdata waves.txt output v(en) v(xdut.ready) v(xdut.pg) v(xdut.active) v(xdut.reference)
 .endc
 .end

@@ -12,15 +12,18 @@ iload vout vss_die pwl(0 0 1u 0 1.1u 15m 5u 15m 5.1u 0)
 
 .ic v(xdut.xcore.stage)={vdd} v(xdut.xdriver.hold)={vdd} v(xdut.xdriver.hold_b)=0
 
-.option interp
 .control
 set num_threads=1
-save v(vout) v(vss_die) v(sw) @iload[current]
+* Every node is kept at the solver's own points, so that the ratings read each device's terminals
+* between the grid's samples. The figures read the same vectors on the 0.5 ns grid.
+save all @iload[current]
 tran 0.5n 8u
 rusage time
+write ratings.raw
 set wr_singlescale
 set wr_vecnames
 let output = v(vout) - v(vss_die)
+linearize output v(sw) @iload[current]
 wrdata waves.txt output v(sw) @iload[current]
 .endc
 .end

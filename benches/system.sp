@@ -13,16 +13,19 @@ iload vout vss_die {iload}
 * comparator and zero-current latch start low
 .ic v(xdut.xcore.stage)={vdd} v(xdut.xdriver.hold)={vdd} v(xdut.xdriver.hold_b)=0
 
-.option interp
 .control
 set num_threads=1
-save v(vout) v(vss_die) v(sw) v(board) i(lbond_vin) i(linductor) @iload[current] v(xdut.cmp)
+* Every node is kept at the solver's own points, so that the ratings read each device's terminals
+* between the grid's samples. The figures read the same vectors on the 0.5 ns grid.
+save all @iload[current]
 tran 0.5n 8u
 rusage time
+write ratings.raw
 * the output as the load sees it, against the die's analog ground
 let output = v(vout) - v(vss_die)
 let supply = v(board)
 meas tran vout_mean_v avg output from=5u to=8u
+linearize output v(sw) supply i(lbond_vin) i(linductor) @iload[current] v(xdut.cmp)
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt output v(sw) supply i(lbond_vin) i(linductor) @iload[current] v(xdut.cmp)

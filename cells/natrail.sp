@@ -3,7 +3,7 @@
 xbias vin vss iref active range pbias nbias icmp ready natrail_bias
 xsoftstart vin vss vref ready reference ota_out natrail_softstart
 xota vin vss reference fb ota_out pbias natrail_ota
-xlshift vin vss ota_out gn gp pbias nbias active natrail_lshift
+xlshift vin vss ota_out gn gp pbias nbias ready natrail_lshift
 xcore vin vss gn gp vout pbias nbias icmp cmp pmos_on range active natrail_core
 xzcd vin vss sw ng pbias nbias zero natrail_zcd
 xdriver vin vss pgnd en ready cmp zero pg ng active pmos_on damp natrail_driver

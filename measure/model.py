@@ -360,6 +360,8 @@ def main():
     run_deck(folder, "model", model_deck(root, osdi, parameters, setting, vdd, temperature))
     model = switching.measure(os.path.join(folder, "model_waves.txt"), AVERAGE_FROM, STOP, setting)
     run_deck(folder, "system", bench_text(root, "system", header, netlist, setting, "natrail whole circuit at 15 mA"))
+    # the whole-circuit deck keeps every node for the ratings, which this bench does not read
+    os.remove(os.path.join(folder, "ratings.raw"))
     transistors = switching.measure(os.path.join(folder, "waves.txt"), AVERAGE_FROM, STOP, setting)
     for name in ("fsw_mhz", "ripple_mv", "eff_pct", "vout_cycle_mean_v"):
         emit(f"model_{name}", model[name])

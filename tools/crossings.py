@@ -17,6 +17,8 @@ BENCHES = {
     "system": ("range_sel=0", ["vout_mean_v", "fsw_mhz", "ripple_mv", "eff_pct", "inductor_share_pct"]),
     "trip": ("range_sel=0,1", ["high_ratio", "low_ratio"]),
     "conveyor": ("range_sel=0", ["pm_deg"]),
+    "disable": ("disable_case=0", ["vout_v", "iin_ua"]),
+    "startup": ("iload=0,15m", ["settle_us", "peak_mv", "rating_margin_v", "ground_bounce_mv"]),
 }
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
