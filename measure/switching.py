@@ -8,6 +8,7 @@ from measure import figures
 from measure.waves import WaveError, emit, read, run_folder, window
 
 COLUMNS = ["output", "v(sw)", "supply", "i(lbond_vin)", "i(linductor)", "@iload[current]"]
+COMPARATOR = "v(xdut.cmp)"
 WINDOW = {0: (2e-3, 0.5e-3), 1: (1e-3, 0.25e-3)}
 
 
@@ -51,8 +52,21 @@ def effective_delays(time, linear, sw, level, high, low):
     return float(np.median(up)), float(np.median(down)), float(np.median(peaks)), float(np.median(valleys))
 
 
-def measure(path, start, stop, setting):
-    waves = window(read(path, COLUMNS, until=stop), start, stop)
+def driver_delays(time, cmp, sw, level):
+    """Median time from each edge of the comparator's output to the switch node's edge that it starts."""
+    delays = []
+    for rising in (True, False):
+        decisions = figures.crossings(time, cmp, level, rising=rising)
+        edges = figures.crossings(time, sw, level, rising=rising)
+        found = [edges[edges > decision][0] - decision for decision in decisions if np.any(edges > decision)]
+        if len(found) < 2:
+            raise WaveError(f"{len(found)} {'rising' if rising else 'falling'} edges of sw follow the comparator, too few for the driver's delay")
+        delays.append(float(np.median(found)))
+    return delays
+
+
+def measure(path, start, stop, setting, driver=False):
+    waves = window(read(path, COLUMNS + ([COMPARATOR] if driver else []), until=stop), start, stop)
     time = waves["scale"]
     vout, sw, vin = waves["output"], waves["v(sw)"], waves["supply"]
     inductor, load = waves["i(linductor)"], waves["@iload[current]"]
@@ -69,6 +83,9 @@ def measure(path, start, stop, setting):
     result |= {"delay_high_ns": 1e9 * delay_high, "delay_low_ns": 1e9 * delay_low,
                "linear_peak_ma": 1e3 * peak, "linear_valley_ma": 1e3 * valley}
     result["vout_cycle_mean_v"] = figures.mean_between(time, vout, first, last)
+    if driver:
+        rise, fall = driver_delays(time, waves[COMPARATOR], sw, level)
+        result |= {"driver_rise_ns": 1e9 * rise, "driver_fall_ns": 1e9 * fall}
     return result
 
 
@@ -80,7 +97,8 @@ def main():
     parser.add_argument("--range", help="the deck's range where the row sets none")
     args = parser.parse_args()
     path = os.path.join(run_folder(), args.waves)
-    result = measure(path, args.window[0], args.window[1], range_setting(args.range))
+    driver = any(name.startswith("driver_") for name in args.figures)
+    result = measure(path, args.window[0], args.window[1], range_setting(args.range), driver)
     for name in args.figures:
         if name not in result:
             raise WaveError(f"no figure {name}")

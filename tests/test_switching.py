@@ -62,3 +62,24 @@ def test_no_switching_fails(tmp_path):
     waveforms.write(path, {"time": time, **columns})
     with pytest.raises(WaveError, match="rising edges"):
         switching.measure(str(path), 5e-6, 8e-6, 0)
+
+
+@pytest.mark.parametrize("rise, fall", [(6e-9, 2.5e-9), (2.5e-9, 6e-9)])
+def test_driver_delays(tmp_path, rise, fall):
+    time, columns, _ = waveforms.buck()
+    sw = columns["v(sw)"]
+    # the comparator leads each edge of sw by the driver's delay of that edge
+    columns["v(xdut.cmp)"] = np.interp(time + np.where(sw > 0.9, fall, rise), time, sw)
+    path = tmp_path / "waves.txt"
+    waveforms.write(path, {"time": time, **columns})
+    result = switching.measure(str(path), 5e-6, 8e-6, 0, driver=True)
+    assert result["driver_rise_ns"] == pytest.approx(1e9 * rise, abs=0.3)
+    assert result["driver_fall_ns"] == pytest.approx(1e9 * fall, abs=0.3)
+
+
+def test_driver_delay_needs_the_comparator(tmp_path):
+    time, columns, _ = waveforms.buck()
+    path = tmp_path / "waves.txt"
+    waveforms.write(path, {"time": time, **columns})
+    with pytest.raises(WaveError, match="no column v\\(xdut.cmp\\)"):
+        switching.measure(str(path), 5e-6, 8e-6, 0, driver=True)
