@@ -30,10 +30,10 @@ vcmp cmp_source 0 pwl(0 0 20n 0 21n {supply} 820n {supply} 821n 0
 + 2300n 0 2301n {supply} 3200n {supply} 3201n 0)
 rcmp cmp_source cmp 1k
 
-xdriver vin 0 0 en ready cmp zero pg ng active pmos_on damp natrail_driver
+xdriver vin 0 0 en ready cmp zero pg ng ng_off active pmos_on damp natrail_driver
 xpower vin 0 0 sw pg ng vout damp natrail_power
 vzcd_supply vin zcd_supply 0
-xzcd zcd_supply 0 sw ng pbias nbias zero natrail_zcd
+xzcd zcd_supply 0 sw ng ng_off pbias nbias active zero natrail_zcd
 
 * off-chip inductor and a held output
 lind sw_board inductor_end 47u
