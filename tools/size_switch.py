@@ -14,7 +14,7 @@ OUT = os.path.join(ROOT, "build", "size_switch")
 CORNERS = {"ss_cold": "ss, -40 C, 1.65 V", "tt": "tt, 27 C, 1.8 V", "ff_hot": "ff, 105 C, 1.95 V"}
 DEVICES = {"p": "pfet_g5v0d10v5", "n": "nfet_g5v0d10v5"}
 RON_TARGET = 2.0
-MARGIN = 0.05
+MARGIN = 0.10
 FINGER_STEP = {"p": 4, "n": 2}
 
 OUTPUT_POWER = 1.1 * 15e-3
@@ -43,7 +43,7 @@ def run(deck, name, **params):
 
 
 def switches(fingers):
-    print("on-resistance of one finger, gate at full vin, 10 mV across")
+    print("on-resistance of one finger, gate at full vin, 50 mV across")
     for corner, label in CORNERS.items():
         print(f"  {label}: " + ", ".join(f"{device} {fingers[corner][f'on_resistance_{side}']:.0f} ohm"
                                          for side, device in DEVICES.items()))

@@ -7,10 +7,10 @@
 
 vin vin 0 {supply}
 
-* on-resistance at 10 mV
-vresistance_n resistance_n 0 10m
+* on-resistance at 50 mV, as the model bench measures the switches
+vresistance_n resistance_n 0 50m
 xresistance_n resistance_n vin 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={width} l={length} ad={area} as={area} pd={perimeter} ps={perimeter}
-vresistance_p vin resistance_p 10m
+vresistance_p vin resistance_p 50m
 xresistance_p resistance_p 0 vin vin sky130_fd_pr__pfet_g5v0d10v5 w={width} l={length} ad={area} as={area} pd={perimeter} ps={perimeter}
 
 * gate charge with the drain at the source
@@ -48,8 +48,8 @@ xunit_p unit_out unit vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15
 set num_threads=1
 op
 let supply = v(vin)
-let on_resistance_n = 10m / abs(i(vresistance_n))
-let on_resistance_p = 10m / abs(i(vresistance_p))
+let on_resistance_n = 50m / abs(i(vresistance_n))
+let on_resistance_p = 50m / abs(i(vresistance_p))
 let finger = @m.xresistance_n.msky130_fd_pr__nfet_g5v0d10v5[w]
 let finger_length = @m.xresistance_n.msky130_fd_pr__nfet_g5v0d10v5[l]
 let drain_area = @m.xresistance_n.msky130_fd_pr__nfet_g5v0d10v5[ad]
