@@ -189,3 +189,70 @@ Findings of the review of the second build
      - moderate
      - The datasheet allows 0 to 20 pF outside. Compensation for up to 200 pF is later work.
      - make loop_capacitance, recorded in the datasheet. No row yet.
+   * - A1
+     - 15 mA, ff_hot, range 0. In each dead time the NMOS's body diode holds sw near -0.67 V, so the 1.8 V power PMOS sees 2.64 V from drain to source and from drain to gate, against its rating of 1.95 V. At vin = 1.95 V any diode conduction breaks the rating, whatever the dead time.
+     - serious
+     - The power switches, the drivers' last stages, the sense inverters of pg and ng, the detector's replica and the damping switch are the kit's 5 V devices (2040 PMOS and 440 NMOS fingers of 5 um for 1.92 and 1.93 ohm at ss, -40 C, 1.65 V).
+     - the project's rows device_ratings on the system, ripple, step, start-up, re-enable and shutdown benches at every corner; switch_resistance_high and switch_resistance_low.
+   * - A5
+     - natrail_power holds 500 plates of 22 by 22 um of MIM, 3.5 times the core, and the datasheet gave only the core's area.
+     - moderate
+     - The decoupling was sized again with the rated switches and the slow PMOS turn-on. 150 pF in all would hold the ripple, but 500 pF sets the die supply's ring, so it stays until the 1.8 V blocks have a filtered supply. The ground capacitor is 50 pF. tools/area.py gives the whole IP's area, the core as drawn and the other blocks estimated from their devices.
+     - the ripple row at every corner in both ranges; the datasheet's area table.
+
+Findings of the review of the third build
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - N1
+     - 15 mA, range 0, every PMOS turn-on. The charge that lifts sw leaves through the NMOS's junction into pgnd and can return to vss only through both ground wires, so pgnd rings against vss from -0.98 to +0.65 V near 2 GHz at ff_hot, and the devices on pgnd see about 2.9 V.
+     - serious
+     - 50 pF of cap_mim_m3_1 through 4 ohm from pgnd to vss in natrail_power returns the charge on the die, the PMOS turns on over about 4 ns, and every device on pgnd or its edge is a 5 V device.
+     - the project's rows ground_bounce (300 mV) and device_ratings on the system, step, start-up, re-enable and shutdown benches at every corner.
+   * - N2
+     - Re-enable at 15 mA, ss_cold and ff_hot. natrail_lshift's clamps let go with active while the OTA's output was held until ready, vout stepped to 0.47 V, and gp rose to vin + 0.30 V at ss_cold and 2.04 V at ff_hot.
+     - moderate
+     - The level shifter's clamps are released by ready.
+     - device_ratings_reenable and the start-up rows at every corner.
+   * - N3
+     - The soft start's 505 kohm stays in series with the reference after the ramp. Its noise, about 91 nV/rtHz at 27 C, reaches vout times 1.1/0.6 up to about 260 kHz, about 110 uV rms, seven times the OTA pair's own floor. The density is 4kTR at 27 C, and no .noise run was made.
+     - minor
+     - No fix. No row of the specification covers noise. If one is set, the resistor is bypassed once the ramp has settled.
+     - none
+
+Findings of the review of the fourth build's plan
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V1
+     - Rated switches carry about 13 pF (PMOS) and 3 pF (NMOS) of gate and about 6.7 pF on sw. With a fast PMOS turn-on the ripple at 15 mA reached 24.5 mV at ff_hot, from spikes at the turn-on.
+     - serious
+     - pg falls in about 4 ns and rises in about 1.5 ns, so the PMOS turns on slowly and off quickly, and tools/size_switch.py budgets the switches' resistance, gate charge and buffers.
+     - the ripple row at every corner in both ranges.
+   * - V2
+     - The power NMOS's body diode takes sw to -0.56 to -0.79 V in every dead time by design, so a ratings row that reads body to source against the kit's range fails at every edge.
+     - moderate
+     - The ratings measurement leaves each diffusion on sw out of its device's body figures and holds sw itself at or above -0.8 V against pgnd and at most 0.8 V above vin. Every other junction keeps the kit's range.
+     - the project's rows junction_forward on the system, step, start-up, re-enable and shutdown benches at every corner.
+   * - V3
+     - With rated switches and 100 pF through 2 ohm between the grounds, pgnd minus vss reached -203 to +363 mV at ff_hot, and vin minus pgnd 2.17 V, over the 1.8 V devices' rating for driver stages left on pgnd.
+     - moderate
+     - The driver's last stages on pgnd are 5 V devices, and the PMOS's slow turn-on and the 50 pF ground capacitor keep pgnd within about 100 mV of vss.
+     - ground_bounce and device_ratings at every corner.
+

@@ -213,8 +213,41 @@ At ff_hot with no load, the power PMOS's leakage holds vout at 1.21 V while disa
 
 Output rose before ready
 ------------------------
-With the soft start released by ready and the pull-down by active, vout rose to 0.79 V at tt and 0.86 V at ff_hot in the 0.7 us between active and ready, then fell back to 0.4 to 0.5 V when the bias woke, before the ramp took it up (startup bench, case 0, zero load, extracted core). With active high the pull-down had let go, the OTA's output sat low, and gp floated up with vout through the low side's gate capacitance to 2.36 V at ff_hot, above vin, so nothing sank the power PMOS's leakage. The pull-down is now held on until ready, and natrail_softstart holds the OTA's output at vss until ready as well. vout then stays at its disabled level until ready and rises with the ramp, with a 29 mV dip at most near ready (tt, zero load).
+With the soft start released by ready and the pull-down by active, vout rose to 0.79 V at tt and 0.86 V at ff_hot in the 0.7 us between active and ready, then fell back to 0.4 to 0.5 V when the bias woke, before the ramp took it up (startup bench, case 0, zero load, extracted core). With active high the pull-down had let go, the OTA's output sat low, and gp floated up with vout through the low side's gate capacitance to 2.36 V at ff_hot, above vin, so nothing sank the power PMOS's leakage. The pull-down is now held on until ready, and natrail_softstart holds the OTA's output at vss until ready as well. vout then stayed low until ready at tt with no load, with a 29 mV dip at most near ready, but not in the re-enable at 15 mA (see Level shifter released before ready).
 
 Model on the two-ground board
 -----------------------------
 The logic bench's model run stopped at 2.9 us, when en first rose, with a timestep of 1e-21 s at vin. The model had no supply decoupling, so the die's vin was the 1 pF pad alone on the 1 nH bond wire, and its switch edges rang that at about 5 GHz with nothing to damp it. Given natrail_power's 200 pF of decoupling and its 300 pF damper through 2 ohm, the model ran the logic bench, but the model bench's run stopped the same way at the board's node at ff_hot in range 1 (sign-off run of 944ab33), and at tt in range 1 and ss_cold in range 0 with the decoupling set to zero but its node kept. The model is back as it was, and the logic bench places the decoupling and damper beside the model in its own deck, which runs (logic bench, tt).
+
+Power switches past their rating
+--------------------------------
+The 1.8 V power switches saw more than their 1.95 V. In each dead time the NMOS's body diode holds sw near -0.7 V, so the PMOS saw up to 2.64 V from drain to source and drain to gate at ff_hot. At each PMOS turn-on the charge that lifts sw left through the NMOS's junction into pgnd and could return to vss only through the two ground wires, so pgnd rang against vss from -0.98 to +0.65 V near 2 GHz. The NMOS, the PMOS's gate and the driver's last stages then saw up to 2.90 V, and the ratings measurement read 999 mV of ground bounce (system bench, ff_hot, range 0, extracted core). The switches, the drivers' last stages, the sense inverters of pg and ng, the detector's replica and the damping switch are now 5 V devices, and pg falls in about 4 ns, so the PMOS turns on slowly. With these alone pgnd moves 147 mV against vss at ff_hot (107 mV at tt). A capacitor from pgnd to vss returns the edge charge on the die. 100 pF through 2 ohm left 74 mV and 50 pF through 4 ohm 95 mV at ff_hot, with the ripple within 0.3 mV of each other, so the capacitor is 50 pF.
+
+Sense inverter lifted above vin
+-------------------------------
+The damping switch's latch senses sw on the gates of a 5 V inverter. Its weak pull-up could not hold sw_low against the gates' share of sw's edges, and sw_low rose to 2.30 V at ff_hot, so the 1.8 V inverter after it saw 2.30 V from gate to source. 50 fF of cap_mim_m3_1 on sw_low holds it within the rails.
+
+Damping switch's well forward-biased
+------------------------------------
+With the PMOS of the damping switch's transmission gate on vin, the closed switch carried damp_1 up with sw while sw rang above vin at rest, and forward-biased that diffusion by 0.26 V at ss_cold (step, start-up and shutdown benches). The PMOS's well is now on damp_1.
+
+Level shifter released before ready
+-----------------------------------
+natrail_lshift's clamps let go with active while the OTA's output was held until ready. In between, gn stood a VSG above the held output, the native array lifted vout to 0.47 V at ss_cold before ready, and that step coupled through the low side's gate into gp, which nothing held, to vin + 0.30 V at ss_cold and 2.04 V at ff_hot (start-up bench, re-enable at 15 mA). The clamps are now released by ready. vout then stays at 0.02 to 0.05 V at ss_cold and 0.15 to 0.19 V at ff_hot until ready, and gp stays within 3 mV of vin (same runs).
+
+Die supply above the 1.8 V devices' rating at 1.95 V
+----------------------------------------------------
+At ff_hot the board supplies 1.95 V, and the die's vin sits within 2 mV of it against the die's vss on average. Every edge of the power stage rings that supply through the vin bond wire, so vin minus vss reaches 1.963 V at each PMOS turn-on, and every 1.8 V device across the supply sees 13 mV more than its 1.95 V (system bench, ff_hot, range 0). Three attempts were made, each recorded with the system or ripple bench at ff_hot. First, the decoupling between 150 pF and 500 pF in all moved the excess only between 20 and 13 mV, with the ripple at 17.2 to 18.4 mV throughout. Second, a slower PMOS turn-on and turn-off (pg's last stage halved) left 12.7 mV with the efficiency 0.2 points lower. Third, the last stage quartered left 7.5 mV, but the driver then took 8 ns at ff_hot and 14 ns at ss_cold from cmp to sw, and the efficiency fell to 77.0% at ff_hot and 82.4% at ss_cold. None reaches 1.95 V, because any ring on a mean that stands within 2 mV of the rating crosses it. The 1.8 V blocks need a supply of their own, filtered from the pad with tens of millivolts of drop, and natrail_core then needs its native array's drains and its 1.8 V devices on separate nets. The decoupling stays at 500 pF and the driver at its faster sizes, and the rows stay pending with the excess.
+
+Driver nodes kicked past the rails
+----------------------------------
+The ratings measurement found the driver's own nodes driven well past its rails at tt and ss_cold. The dead-time delay inverters were 1.2 um long so as to be slow, and their gate-drain capacitance against their small node capacitance kicked pg_delay_2 to vin + 0.43 V and pg_delay_1 to -0.19 V at each PMOS turn-off. Inner nodes of the gates' stacks, left floating at a rail, were kicked past it by their inputs' edges, up to 2.46 V across a device and 0.49 V of forward bias at en falling (system, step, start-up and shutdown benches). The delays are now short inverters into MIM loads, each stack has the input that turns off last nearest its output or a small clamp, and the latch nodes carry about 9 fF each. With 53 fF delay loads the dead time at ss_cold grew from 4.3 to 4.8 ns and the ripple of range 1 there from 18.0 to 19.8 mV (ripple bench, ss_cold), so the loads are 34 fF, which gives 17.9 mV.
+
+Detector's replica pulled below vss
+-----------------------------------
+The detector's replica string had its gates on ng. When ng fell at the start of each dead time, the NMOS's body diode took sw to -0.7 V, the replica's finger on sw, with its gate at vss, kept conducting, and it pulled the string's inner nodes and sense to about -0.6 V. That dragged detect below vss through the sense device and its cascode, and the bias source above it saw up to 2.37 V (start-up and shutdown benches, tt). The replica's gates are now driven from vin to vss by sense_on, which rises only after the blanking delay and falls with the driver's ng_off, two stages before ng. While it is off every inner node is clamped to vss, with the clamps next to sw wide enough to hold the next finger off. Turned off only by a copy of ng, the replica still fell with sw, because the 5 V sense inverter switches late.
+
+Detector's and bias's stacks at power-down
+------------------------------------------
+When the bias turns off, the gates of the stacked units in natrail_bias fall and those of the detector's pbias sources rise, faster than the channels' charge leaves, so the inner nodes were left up to 0.4 V below vss in the bias and up to 0.68 V above vin in the detector (start-up re-enable and shutdown benches). Each inner node is now clamped to its rail while active is low. The clamp on the range leg's top node at first drew 0.14 mA from vin while disabled, through the range switch from the comparator's reference diode, and took the disabled input current to 232 uA at tt (disable bench). The range switch now opens while the bias is off as well.
+
