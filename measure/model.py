@@ -327,7 +327,9 @@ nmodel vin_die vss_die pgnd_die vout sw vref iref en range trim0 trim1 trim2 tri
 ven en_source 0 {{vdd}}
 iload vout vss_die {{iload}}
 
-.option method=gear
+* The tighter tolerance carries the run through the model's switch edges, at which the default
+* stopped it on a timestep at the board's node at ff_hot with the rated switches' parameters.
+.option method=gear reltol=1e-4
 .control
 pre_osdi {osdi}
 set num_threads=1
