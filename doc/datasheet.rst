@@ -14,15 +14,17 @@ The conveyor holds x on vout with a cascoded nfet error amplifier (a 40 um by 4 
 
 The feed-forward network from the driver's PMOS-on node into the z cascode subtracts the sensed current's slope times 36 ns in range 0 and 15 ns in range 1, each under its window's bound of window times L over vin. Its string is 313 kohm, and range 0 shorts 182 kohm of it. The capacitor blocks the mean, and the node rests low while the switches rest, so the static trip points do not move.
 
-The zero-current detector is a common-gate comparator on sw while the NMOS conducts. The driver latches its decision until the next PMOS-on, so at light load the converter rests and the linear stage is the regulator. The driver has 1.2 to 2 ns of dead time in both directions, and tapered buffers of four stages to pg and three to ng.
+The power switches are the kit's 5 V devices, a pfet_g5v0d10v5 of 2048 fingers and an nfet_g5v0d10v5 of 442 fingers, each 5 um by 0.5 um, for 1.80 ohm each at ss, -40 C, 1.65 V and 50 mV across. sw swings from the NMOS's body diode near -0.8 V to vin plus its ring, so vin - sw reaches 2.8 V in every dead time, which the 1.8 V devices' 1.95 V cannot take. Every device whose terminals see sw or pgnd's edge is a 5 V device too: the drivers' last stages, the inverters that sense pg and ng, the detector's replica and the damping switch.
 
-After the detector has latched, the inductor would ring with the switch node's 3.4 pF near 12 MHz for tens of microseconds. A damping switch of 3.8 kohm from sw to vout (res_high_po in series with a native nfet and an lvt pfet) is armed by the driver while both switches rest, and a latch in natrail_power closes it once sw has risen near vout, where it carries almost no current. It opens with the next PMOS request. Its resistance is sqrt(L/C) of the switch node, a Q of about 1.
+The zero-current detector is a common-gate comparator on sw while the NMOS conducts, through a replica string of the NMOS's own fingers. The replica turns on only after a blanking delay, once the NMOS is fully on, and off with the driver's ng_off, two stages before ng falls. The driver latches the detector's decision until the next PMOS-on, so at light load the converter rests and the linear stage is the regulator. The driver senses pg and ng through short inverters into MIM loads for its dead time, and has tapered buffers of four stages to pg and three to ng. pg falls in about 4 ns, which turns the PMOS on slowly and keeps the charge into sw from ringing the grounds, and rises in about 1.5 ns to open it quickly.
 
-The divider is a 100 kohm res_high_po string with 16 taps of 0.5% of vout, selected by a four-level nfet tree mux. Code 8 gives 1.1 V. Its feed-forward and shunt capacitors cancel the divider pole and set the loop's crossover near 22 MHz. natrail_cout is 10 pF of cap_mim_m3_1. natrail_power carries 200 pF of cap_mim_m3_1 across vin and vss as local decoupling, and 300 pF more through 2 ohm of res_generic_po, which damps the ring of the decoupling with the vin bond wire. The drawn core couples vin to vout by about 1 pF between its plates, which is why the decoupling is 200 pF rather than 100 pF.
+After the detector has latched, the inductor would ring with the switch node's capacitance for tens of microseconds. A damping switch from sw to vout (a transmission gate of 5 V devices in series with 1.9 kohm of res_high_po) is armed by the driver while both switches rest, and a latch in natrail_power closes it once sw has risen past a 5 V sense inverter's threshold near vout, where it carries almost no current. It opens with the next PMOS request. The transmission gate's PMOS has its well on the resistor's node, so that the closed switch never lifts a diffusion above its well while sw rings above vin.
 
-natrail has two grounds. vss returns the analog blocks, natrail_cout, the vin decoupling with its damper, and the load, so that the loop of the on-phase current (decoupling, PMOS, inductor, load) closes on the die. pgnd returns the power NMOS and the last stage of each gate buffer, so that their edge currents stay out of vss. Each ground has bond wires of its own. The two share the substrate, which the top-level netlist models as a resistor between them (the subcircuit parameter substrate, 500 ohm by default). Two rows of p+ taps facing each other over a length L of 300 um at a distance d of 100 um, each w = 1 um wide, in a substrate of about 10 ohm cm give rho/(pi L) ln(2d/w), about 560 ohm. The kit gives no substrate resistivity, so 10 ohm cm is an assumption, and the power switches are not drawn yet, so the distance is the planned one.
+The divider is a 100 kohm res_high_po string with 16 taps of 0.5% of vout, selected by a four-level nfet tree mux. Code 8 gives 1.1 V. Its feed-forward and shunt capacitors cancel the divider pole and set the loop's crossover near 22 MHz. natrail_cout is 10 pF of cap_mim_m3_1. natrail_power carries 200 pF of cap_mim_m3_1 across vin and vss as local decoupling, and 300 pF more through 2 ohm of res_generic_po, which damps the ring of the decoupling with the vin bond wire. With the slow PMOS turn-on 150 pF in all would hold the ripple, but the decoupling also sets how far the die's supply rings above the board's at each edge (Power stage and device ratings).
 
-The link hardly moves the ripple, because the decoupling returns to vss and the NMOS's current to pgnd either way (make substrate on this tree, ripple bench at 15 mA, extracted core):
+natrail has two grounds. vss returns the analog blocks, natrail_cout, the vin decoupling with its damper, and the load, so that the loop of the on-phase current (decoupling, PMOS, inductor, load) closes on the die. pgnd returns the power NMOS and the last stage of each gate buffer, so that their edge currents stay out of vss. At each PMOS turn-on the charge that lifts sw leaves through the NMOS's junction into pgnd, and 50 pF of cap_mim_m3_1 through 4 ohm from pgnd to vss returns it on the die instead of through both ground wires. Each ground has bond wires of its own. The two share the substrate, which the top-level netlist models as a resistor between them (the subcircuit parameter substrate, 500 ohm by default). Two rows of p+ taps facing each other over a length L of 300 um at a distance d of 100 um, each w = 1 um wide, in a substrate of about 10 ohm cm give rho/(pi L) ln(2d/w), about 560 ohm. The kit gives no substrate resistivity, so 10 ohm cm is an assumption, and the power switches are not drawn yet, so the distance is the planned one.
+
+The link hardly moves the ripple, because the decoupling returns to vss, the NMOS's current to pgnd and the turn-on charge through the ground capacitor either way (make substrate on this tree, ripple bench at 15 mA, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -31,14 +33,14 @@ The link hardly moves the ripple, because the decoupling returns to vss and the 
      - ripple at tt, range 0
      - ripple at ss_cold, range 1
    * - 10 ohm
-     - 15.0 mV
-     - 17.6 mV
+     - 16.0 mV
+     - 17.5 mV
    * - 500 ohm, the netlist's default
-     - 15.2 mV
-     - 17.5 mV
+     - 16.4 mV
+     - 17.9 mV
    * - open
-     - 15.2 mV
-     - 17.5 mV
+     - 16.4 mV
+     - 17.9 mV
 
 Block diagram
 -------------
@@ -135,7 +137,7 @@ Every row of the electrical characteristics holds under the conditions below, wh
 Electrical characteristics
 --------------------------
 
-The figures come from the sign-off run that .ci/run made in a fresh clone of commit 944ab33, whose circuits and whole-circuit benches this tree keeps, and the model rows from the same run of c4dbe89 (README, Results). Minimum and maximum are over the corners tt, ss_cold and ff_hot, both ranges and the mismatch samples where a row has them, and typical is tt. Every bench but logic and flow simulates natrail_core from its merged extraction and the other blocks from their schematics. The rows marked model are the parameters that the model bench measures on the transistors before it runs the model. signoff/natrail.toml holds each row's limit, and a row that misses it is listed under Pending rows.
+The figures come from the sign-off run that .ci/run made in a fresh clone of commit 296f243 (README, Results). Minimum and maximum are over the corners tt, ss_cold and ff_hot, both ranges and the mismatch samples where a row has them, and typical is tt. Every bench but logic and flow simulates natrail_core from its merged extraction and the other blocks from their schematics. The rows marked model are the parameters that the model bench measures on the transistors before it runs the model. signoff/natrail.toml holds each row's limit, and a row that misses it is listed under Pending rows. The damping switch's 14.1 kohm is at ss_cold, where its 5 V devices have little gate drive with sw near vout, and the ring at rest still holds there.
 
 .. list-table::
    :header-rows: 1
@@ -155,79 +157,79 @@ The figures come from the sign-off run that .ci/run made in a fresh clone of com
    * - output voltage after trim, 8 held conditions, 5 samples a corner
      - 1.097
      - 
-     - 1.104
+     - 1.103
      - V
      - trim
    * - error before trim, same samples
-     - -0.23
+     - +0.29
      - 
-     - +0.45
+     - +1.00
      - %
      - trim
    * - ripple at 15 mA, each range
      - 
-     - 15.3 and 16.4
-     - 18.0
+     - 16.4 and 17.0
+     - 19.0
      - mV
      - ripple
    * - deviation on the 0 to 15 mA step, 100 ns edges
      - 
      - 44.4
-     - 52.2
+     - 52.4
      - mV
      - step
    * - deviation on the step back
      - 
-     - 36.0 and 48.1
-     - 50.8
+     - 49.0 and 54.8
+     - 56.6
      - mV
      - step
    * - upper trip over its window edge, 20 samples a corner
-     - 0.81
-     - 0.88 to 1.14
-     - 1.20
+     - 0.85
+     - 0.90 to 1.09
+     - 1.13
      - 
      - trip
    * - lower trip over its window edge, 20 samples a corner
-     - 0.61
-     - 0.85 to 1.48
-     - 1.57
+     - 0.53
+     - 0.77 to 1.37
+     - 1.45
      - 
      - trip
    * - linear loop phase margin, 0 and 15 mA, 0 and 20 pF outside
-     - 48.8
-     - 56.1 and 58.0
-     - 67.0
+     - 49.1
+     - 56.6 and 58.4
+     - 67.4
      - deg
      - loop
    * - start-up to within 2%, 0 and 15 mA
      - 3.24
-     - 3.68 and 3.70
-     - 4.27
+     - 3.65 and 3.69
+     - 4.22
      - us
      - startup
    * - start-up peak above 1.1 V, 0 and 15 mA
      - 2.2
-     - 2.2 and 5.4
-     - 7.8
+     - 2.2 and 7.1
+     - 9.6
      - mV
      - startup
    * - re-enable at 15 mA to within 2%, and its peak above 1.1 V
-     - 3.22 and 3.9
-     - 3.67 and 5.3
-     - 4.27 and 7.8
+     - 3.26 and 6.9
+     - 3.67 and 6.9
+     - 4.21 and 9.6
      - us, mV
      - startup (case 1)
    * - vout and vin's current with en low and no load
      - 0.062 and 58
      - 0.155 and 88
-     - 0.300 and 134
+     - 0.260 and 129
      - V, uA
      - disable
    * - efficiency at 15 mA and 1.8 V, each range
-     - 79.8
-     - 82.3 and 82.7
-     - 84.6
+     - 79.3
+     - 81.3 and 81.8
+     - 83.2
      - %
      - efficiency
    * - input current at zero load, 1.8 V, range 0
@@ -237,15 +239,15 @@ The figures come from the sign-off run that .ci/run made in a fresh clone of com
      - mA
      - idle (tt only)
    * - switching frequency at 15 mA and 1.8 V, range 0
-     - 2.54
-     - 2.91
-     - 3.20
+     - 2.47
+     - 2.80
+     - 3.06
      - MHz
      - efficiency
    * - switching frequency at 15 mA and 1.8 V, range 1
-     - 2.35
-     - 2.82
-     - 3.32
+     - 2.30
+     - 2.71
+     - 3.15
      - MHz
      - efficiency
    * - conveyor loop phase margin, both trips of each range
@@ -255,51 +257,69 @@ The figures come from the sign-off run that .ci/run made in a fresh clone of com
      - deg
      - conveyor
    * - vout peak to peak 6 to 8 us after the step back
-     - 0.29
-     - 0.33 and 0.34
-     - 0.45
+     - 0.27
+     - 0.38 and 0.38
+     - 0.82
      - mV
      - step
+   * - largest magnitude of pgnd minus vss on the die
+     - 0.9
+     - 1.0 to 63.2
+     - 64.5
+     - mV
+     - system, ripple, step, startup, shutdown
+   * - least margin of any MOSFET to its type's rating
+     - -0.279
+     - -0.009 to +0.015
+     - +0.188
+     - V
+     - system, ripple, step, startup, shutdown
+   * - least margin of any junction's forward bias to its type's bound, with sw's bounds
+     - -0.737
+     - -0.634 to -0.398
+     - -0.275
+     - V
+     - system, step, startup, shutdown
    * - power PMOS on-resistance
-     - 1.27
-     - 1.47
-     - 1.81
+     - 1.33
+     - 1.46
+     - 1.80
      - ohm
      - model (switch block bench)
    * - power NMOS on-resistance
+     - 1.80
      - 1.81
-     - 1.83
-     - 2.37
+     - 1.92
      - ohm
      - model (switch block bench)
    * - damping switch resistance
-     - 2.67
-     - 3.83
-     - 4.19
+     - 2.57
+     - 3.64
+     - 14.1
      - kohm
      - model (switch block bench)
    * - sensing chain delay, feed-forward out, range 0, rising and falling
-     - 47
-     - 64 and 55
-     - 70
+     - 48.7
+     - 65.8 and 56.5
+     - 71.0
      - ns
      - model (delay block bench)
    * - sensing chain delay, feed-forward out, range 1, rising and falling
-     - 58
-     - 79 and 70
-     - 90
+     - 60.3
+     - 80.8 and 71.9
+     - 92.1
      - ns
      - model (delay block bench)
    * - feed-forward lead in operation, range 0 and range 1
-     - 8.8
-     - 16.0 and 9.8
-     - 23.0
+     - 8.6
+     - 15.7 and 9.8
+     - 22.8
      - ns
      - model (triangle block bench)
    * - model switching frequency against the transistors, 15 mA
-     - 2.2
+     - 0.6
      - 
-     - 8.9
+     - 7.3
      - %
      - model
    * - logic bench failures and unknown outputs after reset
@@ -324,7 +344,7 @@ The figures come from the sign-off run that .ci/run made in a fresh clone of com
 Operation
 ---------
 
-At 15 mA, tt and 1.8 V the converter switches at 2.91 MHz in range 0 and 2.82 MHz in range 1 (efficiency bench of the sign-off run of 944ab33, extracted core). The product of window and frequency is fixed by the inductor (An Efficient CMOS LDO-Assisted DC/DC Buck Regulator, Section II, Eq. 3 to 5), so the narrower window of range 1 would switch faster. The sensing chain's delay widens each window, and it now takes 55 to 80 ns at tt (delay bench, extracted core), so both ranges switch near 3 MHz. The system bench prints the delay left after the feed-forward, 40 and 34 ns at the upper and lower trips of range 0 at tt.
+At 15 mA, tt and 1.8 V the converter switches at 2.80 MHz in range 0 and 2.71 MHz in range 1 (efficiency bench of the sign-off run of 296f243, extracted core). The product of window and frequency is fixed by the inductor (An Efficient CMOS LDO-Assisted DC/DC Buck Regulator, Section II, Eq. 3 to 5), so the narrower window of range 1 would switch faster. The sensing chain's delay widens each window, and it takes 56 to 81 ns at tt (the model bench's delay block bench, extracted core), so both ranges switch near 3 MHz. The system bench prints the delay left after the feed-forward, 45 and 37 ns at the upper and lower trips of range 0 at tt, the driver's delay included.
 
 .. image:: plots/switching_range0.png
    :width: 500
@@ -332,25 +352,25 @@ At 15 mA, tt and 1.8 V the converter switches at 2.91 MHz in range 0 and 2.82 MH
 .. image:: plots/switching_range1.png
    :width: 500
 
-The plots are drawn by tools/plot_waves.py from the ripple bench of the sign-off run of 944ab33 (tt, 15 mA, extracted core), with vout taken against the die's vss. vout steps at each switching edge, where the inductor's slope changes and the linear stage's current turns.
+The plots are drawn by tools/plot_waves.py from the ripple bench of the sign-off run of 296f243 (tt, 15 mA, extracted core), with vout taken against the die's vss. vout steps at each switching edge, where the inductor's slope changes and the linear stage's current turns.
 
 Below about 2 mA of load the zero-current detector holds the NMOS off once the inductor current has fallen to 1 to 3 mA, and the converter rests between bursts.
 
 .. image:: plots/step_range0.png
    :width: 500
 
-The plot shows the 0 to 15 mA step and back at tt in range 0 (step bench of the sign-off run, extracted core). Over the corners and both ranges the output deviates by at most 52.2 mV on the step up and 50.8 mV on the step back (sign-off run of 944ab33).
+The plot shows the 0 to 15 mA step and back at tt in range 0 (step bench of the sign-off run of 296f243, extracted core). Over the corners and both ranges the output deviates by at most 52.4 mV on the step up and 56.6 mV on the step back (sign-off run of 296f243).
 
 The loop is stable with 0 to 20 pF of pad, board and load capacitance on vout outside the IP. Every bench places 20 pF there, and the loop bench runs with 0 and 20 pF and reports the lower margin.
 
 Start-up and shutdown
 ---------------------
 
-At en rising, natrail_bias starts first and the driver is released once ready rises, about 1.1 us after en at tt with no PMOS turn-on before it (startup bench, extracted core). natrail_softstart holds the OTA's reference at vss and its output low until ready, then lets the reference follow vref through 505 kohm into 1 pF of cap_mim_m3_1, a time constant of 0.6 to 0.8 us with the OTA's input. The linear loop then tracks the ramp and never saturates, so vout rises without overshoot. Without it the saturated OTA drove the native array fully on and vout peaked 0.37 to 0.50 V above its target. The startup bench runs en rising once (case 0) and a re-enable at 15 mA (case 1), where en falls at 2 us from regulation and rises again at 3.5 us, after active has fallen and the soft start has been reset. Figures are read after the last rise of en.
+At en rising, natrail_bias starts first and the driver is released once ready rises, about 1.1 us after en at tt with no PMOS turn-on before it (startup bench, extracted core). natrail_softstart holds the OTA's reference at vss and its output low until ready, then lets the reference follow vref through 505 kohm into 1 pF of cap_mim_m3_1, a time constant of 0.6 to 0.8 us with the OTA's input. The linear loop then tracks the ramp and never saturates, so vout rises without overshoot. natrail_lshift's clamps on gn and gp are released by ready as well, so that nothing lifts vout or gp during the bias's wake. Without it the saturated OTA drove the native array fully on and vout peaked 0.37 to 0.50 V above its target. The startup bench runs en rising once (case 0) and a re-enable at 15 mA (case 1), where en falls at 2 us from regulation and rises again at 3.5 us, after active has fallen and the soft start has been reset. Figures are read after the last rise of en.
 
 At en falling the PMOS opens at once, the NMOS freewheels until the zero-current detector latches, and active keeps the bias, the linear stage and the detector on for 0.35 us more before the bias turns off and the soft start resets.
 
-make shutdown runs the shutdown bench at every corner in range 0, with the extracted core. Case 0 opens en at 5 us at 15 mA, with the load left on. Case 1 steps the load back to zero at 5 us and opens en 0.2 us later. The plan's limits for these runs are vout within 1.1 V +/- 10% and sw within -0.8 V and vin + 0.8 V. The figures below are from make shutdown on this tree. At ss_cold the NMOS's body diode holds sw near -0.8 V in each dead time, at every edge and not only at shutdown. Its lowest point moves from edge to edge, and the same bench on the tree before the pull-down was held until ready read -0.84 V there, past the plan's bound. In case 0 at tt the load pulls vout to 0.08 V after shutdown, where the damping switch cannot close, and sw rings at 12.7 MHz for several microseconds (0.77 V peak to peak at first).
+The sign-off runs the shutdown bench at every corner in range 0, with the extracted core, for the rating rows (make shutdown runs it alone). Case 0 opens en at 5 us at 15 mA, with the load left on. Case 1 steps the load back to zero at 5 us and opens en 0.2 us later. The plan's limits for these runs are vout within 1.1 V +/- 10% and sw within -0.8 V and vin + 0.8 V. The figures below are from the sign-off run of 296f243. The NMOS's body diode holds sw near -0.8 V in each dead time at ss_cold, at every edge and not only at shutdown. Its lowest point is -0.81 V against the board's ground, and -0.785 V against pgnd, the NMOS's body, against which the ratings rows hold it at -0.8 V. In case 0 at tt the load pulls vout to 0.08 V after shutdown, where the damping switch cannot close, and sw rings for several microseconds.
 
 .. list-table::
    :header-rows: 1
@@ -359,44 +379,44 @@ make shutdown runs the shutdown bench at every corner in range 0, with the extra
      - case
      - inductor current at en falling
      - highest vout
-     - sw range
+     - sw range against the board
      - active falls after en
    * - tt
      - 0
-     - 12.2 mA
-     - 1.105 V
-     - -0.76 to 1.92 V
-     - 0.74 us
+     - 14.9 mA
+     - 1.107 V
+     - -0.71 to 1.94 V
+     - 0.86 us
    * - tt
      - 1
-     - 9.5 mA
-     - 1.147 V
-     - -0.76 to 1.92 V
-     - 0.62 us
+     - 10.3 mA
+     - 1.157 V
+     - -0.71 to 1.95 V
+     - 0.66 us
    * - ss_cold
      - 0
-     - 12.1 mA
-     - 1.107 V
-     - -0.77 to 1.99 V
-     - 0.79 us
+     - 14.0 mA
+     - 1.109 V
+     - -0.81 to 2.03 V
+     - 0.91 us
    * - ss_cold
      - 1
-     - 9.1 mA
-     - 1.156 V
-     - -0.80 to 2.00 V
-     - 0.65 us
+     - 10.5 mA
+     - 1.166 V
+     - -0.81 to 2.04 V
+     - 0.75 us
    * - ff_hot
      - 0
-     - 12.1 mA
-     - 1.108 V
-     - -0.75 to 2.16 V
-     - 0.67 us
+     - 13.4 mA
+     - 1.110 V
+     - -0.55 to 1.94 V
+     - 0.74 us
    * - ff_hot
      - 1
-     - 9.2 mA
-     - 1.145 V
-     - -0.75 to 2.16 V
-     - 0.55 us
+     - 8.4 mA
+     - 1.136 V
+     - -0.55 to 1.94 V
+     - 0.53 us
 
 While disabled, natrail_lshift holds gn at vss and gp at vin, natrail_core clamps its conveyor's error and sink-drive nodes to vss and its gain stage to vin, and natrail_pulldown sinks a limited current from vout from a bias of its own (a 400 kohm res_high_po into a diode, mirrored 32 times), since iref is shunted while active is low. The sink is not a switch to vss, because a rail held at vss leaves the native array with its gate and source both at vss, and the native conducts milliamps. vout instead settles where the native's own current, which rises tenfold for each 75 mV that vout falls, makes up the sink's current beyond the leakage into the rail. The sink draws 56 to 112 uA over the corners, which beats the power PMOS's leakage through the inductor (about 83 uA at ff_hot into a rail at 0.3 V). A load left on the disabled rail pulls vout lower still and draws its current from vin through the native array. The disable bench runs the whole circuit with en low from the start (extracted core). Case 0 is the row's case, with no load.
 
@@ -412,7 +432,7 @@ While disabled, natrail_lshift holds gn at vss and gp at vin, natrail_core clamp
      - vout, vin's current
      - 0.155 V, 88 uA
      - 0.062 V, 58 uA
-     - 0.300 V, 134 uA
+     - 0.260 V, 129 uA
    * - 1, vout shorted to vss on the die
      - vin's current
      - 11.2 mA
@@ -424,14 +444,153 @@ While disabled, natrail_lshift holds gn at vss and gp at vin, natrail_core clamp
      - 0.023 V, 0.32 mA, 0.35 mA
      - 0.157 V, 2.15 mA, 2.27 mA
 
-The rows hold the no-load case at every corner to 0.35 V, below the threshold of the 1.8 V devices that a next stage on the rail would use, and to 150 uA, a tenth of the idle current's limit. Cases 1 and 2 are make disable on this tree.
+The rows hold the no-load case at every corner to 0.35 V, below the threshold of the 1.8 V devices that a next stage on the rail would use, and to 150 uA, a tenth of the idle current's limit. Case 0 is the sign-off run of 296f243. Cases 1 and 2 are make disable on an earlier tree, before the rated switches, and were not run again.
+
+Power stage and device ratings
+------------------------------
+
+The power switches are budgeted by tools/size_switch.py from single 5 um fingers at each corner, with the gate at full vin and 50 mV across, as the model bench measures them (the script's output on this tree). The plan's budget is 2 ohm each at ss, -40 C and 1.65 V, and the counts keep 10% below it. The NMOS is weakest hot, at 1.92 ohm at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - switch
+     - fingers of 5 um by 0.5 um
+     - on-resistance at ss_cold, tt, ff_hot
+     - gate capacitance
+     - gate charge over a switching edge
+   * - pfet_g5v0d10v5 (high side)
+     - 2048
+     - 1.80, 1.46, 1.33 ohm
+     - 11.6 pF
+     - 26.5 pC
+   * - nfet_g5v0d10v5 (low side)
+     - 442
+     - 1.80, 1.81, 1.92 ohm
+     - 3.4 pF
+     - 4.9 pC
+
+The gates take 0.17 mW at 3 MHz, 1.0% of the 16.5 mW output, and would take 2.1% at 6 MHz and 4.1% at 12 MHz. The switches put 7.4 pF on sw with their gate overlaps. The driver's delay from an edge of cmp to the edge of sw that it starts, on the system bench at 15 mA in range 0, is below. This and the rest of the section's figures come from the sign-off run named under Electrical characteristics, with the extracted core. It includes the dead time, since the PMOS waits until ng has fallen, and it adds to the sensing chain's delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cmp rising to sw rising (PMOS on)
+     - cmp falling to sw falling (PMOS off)
+   * - tt
+     - 4.85 ns
+     - 2.05 ns
+   * - ss_cold
+     - 7.04 ns
+     - 2.29 ns
+   * - ff_hot
+     - 3.77 ns
+     - 1.94 ns
+
+At each PMOS turn-on the charge that lifts sw comes from the vin decoupling on vss and leaves through the NMOS's junction into pgnd. The ground capacitor returns it on the die. The rows ground_bounce hold the magnitude of pgnd minus vss to 300 mV on every whole-circuit bench, so that the n+ diffusions at vss beside the power stage, whose substrate pgnd's taps hold, stay within the kit's 0.3 V of forward bias for nfet_01v8's junction, and those at pgnd within the same the other way. It reads 64.5 mV at most. With the 1.8 V switches and no ground capacitor the grounds rang against each other from -0.98 to +0.65 V near 2 GHz.
+
+measure/ratings.py reads every MOSFET of every whole-circuit run (system, ripple, efficiency, step, start-up and shutdown benches) from the solver's own points, each against its own terminals' nodes, with the source taken as the lower diffusion of an NMOS and the higher of a PMOS. It holds each type to the operating voltages of the kit's documentation (SkyWater SKY130 PDK, Device Details), the gate-drain and gate-bulk voltages to the gate-source rating, and prints the worst device, value and time of each quantity. The diffusions on sw are the power stage's body diodes, which conduct in every dead time by design. They are left out of the body figures, and sw itself is held at or above -0.8 V against pgnd and at most 0.8 V above vin. Every other junction keeps the kit's range. MIM capacitors and poly resistors are not read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - type
+     - drain-source
+     - gate-source, gate-drain, gate-bulk
+     - body forward
+     - body reverse
+     - least margin, tt and ss_cold
+     - least margin, ff_hot
+     - forward bias, worst
+   * - nfet_01v8
+     - 1.95 V
+     - 1.95 V
+     - 0.3 V
+     - 1.95 V
+     - -0.009 V
+     - -0.151 V
+     - 0.66 V
+   * - nfet_01v8_lvt
+     - 1.95 V
+     - 1.95 V
+     - 0.3 V
+     - 1.95 V
+     - +0.125 V
+     - -0.019 V
+     - 0.34 V
+   * - nfet_03v3_nvt
+     - 3.3 V
+     - 3.3 V
+     - 0 V
+     - 3.3 V
+     - +1.478 V
+     - +1.337 V
+     - none
+   * - nfet_g5v0d10v5
+     - 11 V
+     - 5.5 V
+     - 0 V
+     - 5.5 V
+     - +2.925 V
+     - +3.010 V
+     - 0.66 V
+   * - pfet_01v8
+     - 1.95 V
+     - 1.95 V
+     - 0.1 V
+     - 1.95 V
+     - -0.009 V
+     - -0.279 V
+     - 0.16 V
+   * - pfet_01v8_lvt
+     - 1.95 V
+     - 1.95 V
+     - 0.1 V
+     - 1.95 V
+     - +0.097 V
+     - -0.045 V
+     - 0.84 V
+   * - pfet_g5v0d10v5
+     - 11 V
+     - 5.5 V
+     - 0 V
+     - 5.5 V
+     - +2.870 V
+     - +2.968 V
+     - 0.11 V
+
+At tt and ss_cold every device keeps within its rating but for natrail_core's output inverter, whose input the gain stage's clamp lifts 9 mV past vin when active rises at enable (1.959 V at tt). At ff_hot the board supplies 1.95 V, the rating of the 1.8 V devices, and the die's vin rings above it against vss at each PMOS edge, so every 1.8 V device across the supply sees a few tens of millivolts more, and nodes kicked past that supply more still. The 1.8 V blocks need a supply of their own, filtered from the pad, and the core then needs its native array's drains and its 1.8 V devices on separate nets (Design failures, Die supply above the 1.8 V devices' rating at 1.95 V). The rows that miss are in signoff/pending with their figures.
+
+The forward biases above are the junctions that sw's edges and the core's wake still drive past their rails. The detector's replica string follows sw below vss at some edges before its clamps hold it (0.66 V at ss_cold). ng dips about 0.1 V below pgnd and pg rises about 0.06 V above vin as sw couples through the switches' gates, against the 5 V devices' 0 V. natrail_core's replica low side has its well on vout, and x rises 0.84 V above it while the core wakes (re-enable at ss_cold). These stand in signoff/pending under the rows junction_forward.
+
+natrail's area is the drawn core and an estimate of the other blocks from their devices by tools/area.py (each device with its contacted diffusion and spacing, and 1.6 times that for wiring, taps and wells, the MIM arrays at their pitch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - area
+     - source
+   * - natrail_core
+     - 70,111 um2
+     - drawn
+   * - natrail_power (switches 38,000 um2, 550 MIM plates 296,000 um2)
+     - 335,000 um2
+     - estimated
+   * - natrail_lshift, natrail_cout, natrail_driver and the other blocks
+     - 27,000 um2
+     - estimated
+   * - natrail
+     - 432,000 um2
+     -
 
 Production trim
 ---------------
 
 Read the mean output at 1.8 V, 7.5 mA and 27 C with the reset code 8. The code is then 8 - round((reading / 1.1 - 1) / 0.005), held within 0 to 15, and it is kept for every supply, load and temperature. measure/trim.py does the same on the transistors, and prints the reading, the error before trim and the code.
 
-Over the 5 mismatch samples of each corner, the reading at the reset code lies -0.03 to +1.05% from 1.1 V, and the trimmed output stays within 1.100 to 1.104 V over the 8 held conditions (trim bench of the sign-off run, extracted core).
+Over the 5 mismatch samples of each corner, the reading at the reset code lies +0.29 to +1.00% from 1.1 V, and the trimmed output stays within 1.097 to 1.103 V over the 8 held conditions (trim bench of the sign-off run of 296f243, extracted core).
 
 Configuration register
 ----------------------
@@ -509,7 +668,7 @@ The logic bench (measure/logic.py) runs a self-checking Icarus bench with a fixe
    * - detailed-route violations
      - 0
 
-The figures are from the logic and flow benches of the sign-off run of this tree. A planted fault that resets the shift register to zero instead of the reset frame is caught by the logic bench.
+The figures are from the logic and flow benches of the sign-off run of 296f243. A planted fault that resets the shift register to zero instead of the reset frame is caught by the logic bench.
 
 Behavioural model
 -----------------
@@ -559,43 +718,43 @@ The ac run gives the feed-forward a small-signal lead of 34 to 36 ns in range 0 
      - ripple, model and transistors (mV)
      - efficiency, model and transistors (%)
    * - tt, 0
-     - 2.81
-     - 2.96
-     - 5.1%
-     - 10.9 and 15.8
-     - 80.8 and 82.4
+     - 2.74
+     - 2.80
+     - 1.9%
+     - 10.9 and 16.4
+     - 80.8 and 81.3
    * - tt, 1
-     - 2.79
-     - 2.88
-     - 3.3%
-     - 13.3 and 16.8
-     - 81.8 and 83.0
+     - 2.73
+     - 2.71
+     - 0.6%
+     - 13.1 and 16.9
+     - 81.7 and 81.8
    * - ss_cold, 0
-     - 2.55
-     - 2.61
-     - 2.1%
-     - 9.6 and 16.1
-     - 84.0 and 85.2
+     - 2.50
+     - 2.43
+     - 2.9%
+     - 9.5 and 17.0
+     - 83.9 and 83.8
    * - ss_cold, 1
-     - 2.59
-     - 2.86
-     - 9.4%
-     - 13.1 and 18.4
-     - 84.9 and 85.8
-   * - ff_hot, 0
-     - 3.01
-     - 2.83
-     - 6.3%
-     - 13.1 and 16.5
-     - 77.0 and 78.0
-   * - ff_hot, 1
-     - 2.62
-     - 2.52
+     - 2.54
+     - 2.64
      - 3.9%
-     - 14.8 and 17.6
-     - 77.5 and 78.4
+     - 13.0 and 17.9
+     - 84.8 and 84.2
+   * - ff_hot, 0
+     - 2.94
+     - 2.74
+     - 7.3%
+     - 12.9 and 18.0
+     - 77.0 and 77.5
+   * - ff_hot, 1
+     - 2.58
+     - 2.44
+     - 5.6%
+     - 14.7 and 19.0
+     - 77.5 and 78.0
 
-The model's frequency holds within 9.4% of the transistors at every corner and range. Its ripple reads 15 to 40% low, because one gm_o stands for the output stage over the whole window, so ripple from the model is an estimate and the ripple row is judged on the transistors. The figures are from the model bench of the sign-off run of this tree, with the extracted core.
+The model's frequency holds within 7.3% of the transistors at every corner and range. Its ripple reads 20 to 45% low, because one gm_o stands for the output stage over the whole window, so ripple from the model is an estimate and the ripple row is judged on the transistors. The figures are from the model bench of the sign-off run of 296f243, with the extracted core. The model bench runs the behavioural model at a reltol of 1e-4, at which it rides through its switch edges at every corner.
 
 make records runs the model bench at tt at 1.65, 1.8 and 1.95 V and then the model alone over load and supply (tools/model_records.py). The plot below compares it with the transistors at 15 mA (the model bench's own run) and at 3 mA (the efficiency bench with a 3 mA load).
 
@@ -656,7 +815,7 @@ make records runs the model bench at tt at 1.65, 1.8 and 1.95 V and then the mod
      - 10.9
      - 13.3
 
-At 0.5 mA (and 1 mA in range 0) the converter rests and the linear stage carries the load. At 3 mA the transistors reach 55.6 and 56.7% against the model's 50.5 and 52.3%, and at 15 mA 82.4 and 83.0% against 81.0 and 81.9%. The model carries no gate-drive or switching loss, and its quiescent current is the linear stage's alone. Over 1.65 to 1.95 V at 15 mA in range 0 the model's mean output moves from 1.10230 to 1.10225 V, -0.14 mV/V, with its set point taken from the transistors at each supply. The trim bench's held conditions give the transistors' own output over supply, load and temperature. The figures are from tools/model_records.py, run on this tree after the model and efficiency benches at tt as make records runs them.
+At 0.5 mA (and 1 mA in range 0) the converter rests and the linear stage carries the load. At 3 mA the transistors reach 55.6 and 56.7% against the model's 50.5 and 52.3%, and at 15 mA 82.4 and 83.0% against 81.0 and 81.9%. The model carries no gate-drive or switching loss, and its quiescent current is the linear stage's alone. Over 1.65 to 1.95 V at 15 mA in range 0 the model's mean output moves from 1.10230 to 1.10225 V, -0.14 mV/V, with its set point taken from the transistors at each supply. The trim bench's held conditions give the transistors' own output over supply, load and temperature. The figures are from tools/model_records.py, run after the model and efficiency benches at tt as make records runs them, on an earlier tree, before the rated switches, and were not run again.
 
 Trip points
 -----------
@@ -739,7 +898,7 @@ The lower trip of each range is the hardest to hold, because the replica unit ca
 
 Every term but the replica's own is at or near its share of the plan's budget. The replica's own term is 10 to 18% of the lower trip of range 1, so that trip cannot hold 20 samples inside 0.7 to 1.3 of its window at 0.6 mA of quiescent, and it is listed in signoff/pending. Halving the quiescent would halve the term but left 39 degrees of zero-load phase margin in a trial, and a replica of four units lowered the sigma to 10 to 12% but raised the error amplifier's systematic offset at ss_cold (doc/failures.rst).
 
-The table below gives the mean and sigma of each ratio over the 20 mismatch samples of each corner and range, from the values of the sign-off run of this tree, with the extracted core (tools/trip_statistics.py on its spec/values.csv). The trip bench reads static trips, within 0.55% of a DC sweep. The budget's sigma for the lower trip is 8.4 to 10.9% in range 0 and 12.8 to 20.3% in range 1. The samples' sigma of the lower trip is 9.9 to 12.1% in range 0 and 15.5 to 22.7% in range 1, near the budget's given the spread of a sigma from 20 samples (about 16%). The lower trips' means sit 1 to 24% above their edges, most at ss_cold, and 17 of the 120 lower trips lie outside 0.7 to 1.3, 14 of them in range 1. Every upper trip holds.
+The table below gives the mean and sigma of each ratio over the 20 mismatch samples of each corner and range, from the values of the sign-off run of 296f243, with the extracted core (tools/trip_statistics.py on its spec/values.csv). The trip bench reads static trips, within 0.55% of a DC sweep. The budget's sigma for the lower trip is 8.4 to 10.9% in range 0 and 12.8 to 20.3% in range 1. The samples' sigma of the lower trip is 8.9 to 10.6% in range 0 and 13.2 to 19.4% in range 1, near the budget's given the spread of a sigma from 20 samples (about 16%). The lower trips' means sit from 4% below to 23% above their edges, most above at ss_cold, and 11 of the 120 lower trips lie outside 0.7 to 1.3, 10 of them in range 1. Every upper trip holds.
 
 .. list-table::
    :header-rows: 1
@@ -758,114 +917,114 @@ The table below gives the mean and sigma of each ratio over the 20 mismatch samp
      - 0
      - 20
      - 0.944
-     - 0.043
-     - 0.889
-     - 1.054
+     - 0.037
+     - 0.884
+     - 1.017
      - 0
    * - upper trip
      - ss_cold
      - 0
      - 20
-     - 1.034
-     - 0.053
-     - 0.953
-     - 1.157
+     - 1.032
+     - 0.051
+     - 0.952
+     - 1.107
      - 0
    * - upper trip
      - tt
      - 0
      - 20
-     - 0.978
-     - 0.045
-     - 0.913
-     - 1.087
+     - 0.977
+     - 0.042
+     - 0.910
+     - 1.050
      - 0
    * - upper trip
      - ff_hot
      - 1
      - 20
-     - 0.928
-     - 0.066
-     - 0.829
-     - 1.098
+     - 0.932
+     - 0.052
+     - 0.853
+     - 1.052
      - 0
    * - upper trip
      - ss_cold
      - 1
      - 20
-     - 1.034
-     - 0.064
-     - 0.939
-     - 1.189
+     - 1.033
+     - 0.057
+     - 0.940
+     - 1.129
      - 0
    * - upper trip
      - tt
      - 1
      - 20
-     - 0.982
-     - 0.063
-     - 0.889
-     - 1.139
-     - 0
-   * - lower trip
-     - ff_hot
-     - 0
-     - 20
-     - 1.013
-     - 0.121
-     - 0.781
-     - 1.274
-     - 0
-   * - lower trip
-     - ss_cold
-     - 0
-     - 20
-     - 1.170
-     - 0.099
-     - 0.961
-     - 1.366
-     - 2
-   * - lower trip
-     - tt
-     - 0
-     - 20
-     - 1.099
-     - 0.107
-     - 0.877
-     - 1.328
-     - 1
-   * - lower trip
-     - ff_hot
-     - 1
-     - 20
-     - 0.947
-     - 0.227
-     - 0.528
-     - 1.427
-     - 4
-   * - lower trip
-     - ss_cold
-     - 1
-     - 20
-     - 1.238
-     - 0.155
+     - 0.983
+     - 0.051
      - 0.898
-     - 1.553
-     - 7
+     - 1.089
+     - 0
+   * - lower trip
+     - ff_hot
+     - 0
+     - 20
+     - 1.012
+     - 0.106
+     - 0.757
+     - 1.167
+     - 0
+   * - lower trip
+     - ss_cold
+     - 0
+     - 20
+     - 1.151
+     - 0.089
+     - 0.945
+     - 1.301
+     - 1
+   * - lower trip
+     - tt
+     - 0
+     - 20
+     - 1.090
+     - 0.095
+     - 0.865
+     - 1.242
+     - 0
+   * - lower trip
+     - ff_hot
+     - 1
+     - 20
+     - 0.961
+     - 0.194
+     - 0.525
+     - 1.282
+     - 1
+   * - lower trip
+     - ss_cold
+     - 1
+     - 20
+     - 1.225
+     - 0.132
+     - 0.930
+     - 1.448
+     - 6
    * - lower trip
      - tt
      - 1
      - 20
-     - 1.118
-     - 0.190
-     - 0.737
-     - 1.520
+     - 1.122
+     - 0.159
+     - 0.766
+     - 1.367
      - 3
 
 .. image:: plots/trip_spread.png
    :width: 500
 
-The plot shows each sample's trip ratio by corner and range, with the rows' band of 0.7 to 1.3 (trip bench of the sign-off run, extracted core).
+The plot shows each sample's trip ratio by corner and range, with the rows' band of 0.7 to 1.3 (trip bench of the sign-off run of 296f243, extracted core).
 
 Layout
 ------
@@ -924,7 +1083,7 @@ Every bench simulates the core from Magic's capacitance extraction, with each si
 Crossings
 ---------
 
-make crossings runs the shortest bench of each block once, outside CI, at the crossings of process, supply, temperature and passives that the locked corners leave out: ss at 105 C and 1.65 V (ss_hot), ff at -40 C and 1.65 V (ff_cold_low_supply), ss at -40 C and 1.95 V (ss_cold_high_supply), ss at -40 C and 1.65 V with resistors and capacitors low (ss_cold_low_rc), and ff at 105 C and 1.95 V with resistors and capacitors high (ff_hot_high_rc). The loop bench covers the bias, the OTA, the level shifter and the output stage, the trip, delay and conveyor benches cover the sensing chain, and the system bench covers the detector, the driver, the power switches and the divider. The figures below come from one run of make crossings on the schematic, before the core's layout was added to the benches and before the delay bench read the linear current from its own source. Trip points are nominal, with no mismatch, and come from the earlier trip bench, whose ramp read upper trips up to 2% high and lower trips up to 7% low.
+make crossings runs the shortest bench of each block once, outside CI, at the crossings of process, supply, temperature and passives that the locked corners leave out: ss at 105 C and 1.65 V (ss_hot), ff at -40 C and 1.65 V (ff_cold_low_supply), ss at -40 C and 1.95 V (ss_cold_high_supply), ss at -40 C and 1.65 V with resistors and capacitors low (ss_cold_low_rc), and ff at 105 C and 1.95 V with resistors and capacitors high (ff_hot_high_rc). The loop bench covers the bias, the OTA, the level shifter and the output stage, the trip, delay and conveyor benches cover the sensing chain, the system bench covers the detector, the driver, the power switches and the divider, and the disable and start-up benches cover the pull-down, the soft start and the devices' ratings through the wake. The figures below come from one run of make crossings on this tree, with the extracted core. Trip points are nominal, with no mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -934,52 +1093,58 @@ make crossings runs the shortest bench of each block once, outside CI, at the cr
      - conveyor margin
      - trips, range 0 (upper, lower)
      - trips, range 1 (upper, lower)
-     - chain delay, range 0 and 1
      - vout, ripple, efficiency, range 0
+     - disabled vout and vin's current
+     - start-up at 0 and 15 mA, peak
    * - ss_hot
-     - 64.9 and 65.5 deg
+     - 65.4 and 66.0 deg
      - 59.7 deg
-     - 1.01, 1.10
-     - 1.03, 1.12
-     - 65 and 78 ns up, 53 and 66 ns down
-     - 1.1027 V, 16.2 mV, 83.1%
+     - 1.00, 1.13
+     - 1.01, 1.18
+     - 1.1010 V, 14.8 mV, 82.0%
+     - 0.222 V, 72 uA
+     - 4.34 and 4.39 us, 4.9 mV
    * - ff_cold_low_supply
-     - 49.5 and 52.4 deg
+     - 50.2 and 53.0 deg
      - 50.1 deg
-     - 0.99, 1.07
-     - 1.01, 1.08
-     - 39 and 48 ns up, 36 and 44 ns down
-     - 1.1021 V, 13.9 mV, 84.8%
+     - 0.99, 1.10
+     - 0.99, 1.14
+     - 1.1006 V, 18.6 mV, 83.4%
+     - 0.102 V, 83 uA
+     - 3.11 and 3.12 us, 9.5 mV
    * - ss_cold_high_supply
-     - 61.5 and 69.3 deg
-     - 47.7 deg
-     - 0.99, 1.05
-     - 1.01, 1.05
-     - 43 and 52 ns up, 37 and 46 ns down
-     - 1.1026 V, 15.8 mV, 82.8%
+     - 62.2 and 69.9 deg
+     - 47.8 deg
+     - 0.98, 1.08
+     - 0.99, 1.11
+     - 1.1012 V, 18.2 mV, 80.9%
+     - 0.061 V, 74 uA
+     - 4.15 and 4.19 us, 9.7 mV
    * - ss_cold_low_rc
-     - 41.7 and 52.1 deg
+     - 42.8 and 52.9 deg
      - 47.2 deg
-     - 1.04, 1.11
-     - 1.04, 1.14
-     - 45 and 52 ns up, 35 and 42 ns down
-     - 1.1028 V, 15.0 mV, 85.3%
+     - 1.03, 1.14
+     - 1.03, 1.20
+     - 1.1014 V, 17.5 mV, 83.5%
+     - 0.058 V, 73 uA
+     - 3.05 and 3.06 us, 10.2 mV
    * - ff_hot_high_rc
-     - 69.0 and 67.0 deg
-     - 57.6 deg
-     - 0.95, 0.97
-     - 0.94, 0.87
-     - 58 and 70 ns up, 57 and 75 ns down
-     - 1.1035 V, 18.0 mV, 78.0%
+     - 69.2 and 67.2 deg
+     - 56.9 deg
+     - 0.94, 1.00
+     - 0.93, 0.93
+     - 1.1021 V, 15.3 mV, 77.5%
+     - 0.268 V, 101 uA
+     - 4.55 and 4.58 us, 8.4 mV
 
-The whole circuit regulates at every crossing. The linear loop's zero-load margin with 20 pF outside misses its row at ss_cold_low_rc with 41.3 degrees, because the low MIM capacitance lifts the crossover to 29 MHz. More Miller capacitance would lower the crossover at every corner and take the ripple at ff_hot past its 20 mV, so the case is listed in signoff/pending. The switching frequency in range 0 falls to 2.3 MHz at ss_hot, where the chain takes 65 ns at the upper trip.
+The whole circuit regulates at every crossing, and the disabled rail keeps 82 mV below its 0.35 V row at ff_hot_high_rc with the rated switches' leakage. The linear loop's zero-load margin with 20 pF outside misses its row at ss_cold_low_rc with 42.8 degrees, because the low MIM capacitance lifts the crossover to 29 MHz. More Miller capacitance would lower the crossover at every corner and take the ripple at ff_hot past its 20 mV, so the case is listed in signoff/pending. The start-up bench's ratings miss at the two crossings with a 1.95 V supply (-0.13 V at ss_cold_high_supply and -0.28 V at ff_hot_high_rc), for the reasons of Power stage and device ratings, and its junctions' forward bias misses at every crossing. The switching frequency in range 0 falls to 2.2 MHz at ss_hot, where the chain takes 66 ns at the upper trip.
 
 Run time
 --------
 
-On this machine the sign-off of this tree runs over its bounds. In .ci/run on commit 944ab33 the simulations of signoff/natrail.toml took 3108 s and its faults 307 s on 8 cores, against 30 minutes for the whole sign-off, and the run stopped on the model bench before .ci/run printed its CPU. A whole-circuit run took 300 to 470 s of analysis there while all 8 cores were busy. The previous tree's system bench took 187 s on this machine with it nearly idle, and this tree's 206 s, so the board adds about a tenth and the rest is the machine. The table below is from the last recorded sign-off of the previous tree, on another machine.
+.ci/run in a fresh clone of commit 296f243 with an empty HOME took 1111 s on this 8-core machine and 105.5 CPU-minutes in all (102.8 user and 2.7 system), as its closing lines print, against 30 minutes and 180 CPU-minutes. The simulations of signoff/natrail.toml took 776 s and its faults 188 s, and signoff/natrail_core.toml about 230 s with its extraction, DRC and LVS. The previous tree (ebc2530) took 1186 s and 113 CPU-minutes on another machine. @@PREVIOUS@@
 
-For the previous tree, .ci/run in a fresh clone with an empty HOME took 1405 s on 8 cores and 137 CPU-minutes in all, as its closing lines print, against 30 minutes and 180 CPU-minutes. ngspice's analysis adds to 119 CPU-minutes of that. The table gives each bench's analysis time a run, with ngspice on one thread a run and the extracted core, from the logs of that sign-off run. The flow bench runs OpenROAD and the logic bench Icarus besides, which the table leaves out. The trip bench took 34 s a run before its ramp was made slow only through each trip's stretch, and the trim bench 199 s before its loaded means were taken from 1.8 to 3 us. Three runs of the design before those changes took 167, 179 and 188 CPU-minutes.
+The table gives each bench's analysis time a run, with ngspice on one thread a run and the extracted core, from the logs of that sign-off run. Every whole-circuit bench now keeps every node at the solver's own points for the ratings, and solves with KLU, which more than pays for the six shutdown runs that the rating rows add. The flow bench runs OpenROAD and the logic bench Icarus besides, which the table leaves out.
 
 .. list-table::
    :header-rows: 1
@@ -990,48 +1155,56 @@ For the previous tree, .ci/run in a fresh clone with an empty HOME took 1405 s o
      - longest (s)
    * - system
      - 3
-     - 87
-     - 92
+     - 75
+     - 81
    * - ripple
      - 6
-     - 118
-     - 127
+     - 71
+     - 82
    * - efficiency
      - 6
-     - 121
-     - 139
+     - 70
+     - 80
    * - step
      - 6
-     - 96
-     - 104
+     - 49
+     - 52
    * - startup
+     - 9
+     - 66
+     - 85
+   * - shutdown
      - 6
-     - 102
-     - 150
+     - 66
+     - 71
    * - idle
      - 1
-     - 14
-     - 14
+     - 12
+     - 12
+   * - disable
+     - 3
+     - 0.5
+     - 0.6
    * - loop
      - 6
-     - 1.4
-     - 1.7
+     - 3.7
+     - 4.9
    * - conveyor
      - 3
-     - 1.3
-     - 1.6
+     - 1.2
+     - 1.5
    * - trip
      - 120
-     - 3.0
-     - 6.3
+     - 2.1
+     - 4.2
    * - trim (9 whole-circuit runs each)
      - 15
-     - 185
-     - 227
+     - 110
+     - 124
    * - model (block benches, the model and one whole-circuit run)
      - 6
-     - 186
-     - 199
+     - 149
+     - 155
    * - logic (the d_cosim run)
      - 1
      - 1.5
@@ -1048,32 +1221,29 @@ signoff/pending lists each row that the sign-off run does not meet, with its fig
    :header-rows: 1
 
    * - row
-     - figure on the extracted core
+     - figure on the extracted core (sign-off run of 296f243)
      - reason
    * - trip_low, 0.7 to 1.3 of the lower window edge
-     - 0.61 to 1.57, 21 of 120 samples outside, 16 of them in range 1 (944ab33). The core's own configuration, at tt, reads 0.85 to 1.48 with 7 of 40 outside
+     - 0.53 to 1.45, 11 of 120 samples outside, 10 of them in range 1. The core's own configuration, at tt, reads 0.76 to 1.37 with 3 of 40 outside
      - the replica unit's own mismatch is 10 to 18% of the lower trip of range 1 at 0.6 mA of class-AB quiescent (Trip points), and three recorded attempts (Design failures) left samples outside
    * - switching_frequency_range0 (the project's row), 4.2 to 7.8 MHz at 1.8 V
-     - 2.54 to 3.20 MHz
-     - the sensing chain decides in 47 to 70 ns with the feed-forward out, and the feed-forward's lead in operation is 16 to 23 ns
+     - 2.47 to 3.06 MHz
+     - the sensing chain decides in 49 to 71 ns with the feed-forward out, the driver adds 4 to 7 ns, and the feed-forward's lead in operation is 16 to 23 ns
    * - switching_frequency_range1 (the project's row), 8.4 to 15.6 MHz at 1.8 V
-     - 2.35 to 3.32 MHz
-     - the chain takes 58 to 90 ns, and the feed-forward of range 1 is held under its window's bound of about 20 ns and leads by 9 to 11 ns in operation
+     - 2.30 to 3.15 MHz
+     - the chain takes 60 to 92 ns, and the feed-forward of range 1 is held under its window's bound of about 20 ns and leads by 9 to 11 ns in operation
+   * - device_ratings on the system, ripple, step, start-up, re-enable and shutdown benches (the project's rows), 0 V of margin
+     - -0.12 to -0.28 V at ff_hot, and -0.002 and -0.009 V in the start-up and re-enable at tt
+     - at a 1.95 V input the die's supply rings above the 1.8 V devices' rating at every edge, the detector's bias stack and the range switch of natrail_bias are kicked past the rails at the wake at ff_hot, and natrail_core's output inverter sees 1.959 V at enable (Power stage and device ratings)
+   * - junction_forward on the system, step, start-up, re-enable and shutdown benches (the project's rows), 0 V of margin
+     - -0.28 to -0.74 V
+     - the detector's replica string follows sw below vss at some edges, ng and pg are coupled past their rails by sw's edges against the 5 V devices' 0 V, and the core's replica well on vout is forward-biased while the core wakes
    * - crossing_phase_margin, 45 degrees, outside CI
-     - 41.3 degrees at ss, -40 C, 1.65 V with resistors and capacitors low (make crossings, schematic)
+     - 42.8 degrees at ss, -40 C, 1.65 V with resistors and capacitors low (make crossings on this tree)
      - the low MIM capacitance lifts the crossover to 29 MHz, and more Miller capacitance would take the ripple at ff_hot past 20 mV
-   * - sw in make shutdown, -0.8 V at the lowest
-     - -0.80 V at ss_cold on this tree, -0.84 V on the tree before
-     - the power NMOS's body diode conducts in each dead time. The switches move to devices rated for the swing next
-   * - rating of the devices that see sw
-     - not built
-     - the power switches are 1.8 V devices, and vin - sw exceeds their 1.95 V in each dead time
    * - loop with 50 to 200 pF outside, outside CI
-     - 42.2, 29.3 and 14.8 degrees at zero load at ff_hot (make loop_capacitance)
+     - 42.2, 29.3 and 14.8 degrees at zero load at ff_hot (make loop_capacitance, an earlier tree)
      - the datasheet allows 0 to 20 pF outside, and compensation for more is later work
-   * - sign-off run time, 30 minutes on 8 cores and 180 CPU-minutes
-     - 3108 s of simulation and 307 s of faults for signoff/natrail.toml (944ab33)
-     - see Run time
 
 sign-off's reports of signoff/natrail.toml label every row as judged on the schematic, although each run's netlist (cells.spice in its folder) holds the merged extraction of natrail_core, and the datasheet gives those figures as from the extracted core. doc/failures.rst keeps the failures met in the design.
 

@@ -192,7 +192,7 @@ Findings of the review of the second build
    * - A1
      - 15 mA, ff_hot, range 0. In each dead time the NMOS's body diode holds sw near -0.67 V, so the 1.8 V power PMOS sees 2.64 V from drain to source and from drain to gate, against its rating of 1.95 V. At vin = 1.95 V any diode conduction breaks the rating, whatever the dead time.
      - serious
-     - The power switches, the drivers' last stages, the sense inverters of pg and ng, the detector's replica and the damping switch are the kit's 5 V devices (2040 PMOS and 440 NMOS fingers of 5 um for 1.92 and 1.93 ohm at ss, -40 C, 1.65 V).
+     - The power switches, the drivers' last stages, the sense inverters of pg and ng, the detector's replica and the damping switch are the kit's 5 V devices (2048 PMOS and 442 NMOS fingers of 5 um for 1.80 ohm each at ss, -40 C, 1.65 V and 50 mV across).
      - the project's rows device_ratings on the system, ripple, step, start-up, re-enable and shutdown benches at every corner; switch_resistance_high and switch_resistance_low.
    * - A5
      - natrail_power holds 500 plates of 22 by 22 um of MIM, 3.5 times the core, and the datasheet gave only the core's area.

@@ -251,3 +251,11 @@ Detector's and bias's stacks at power-down
 ------------------------------------------
 When the bias turns off, the gates of the stacked units in natrail_bias fall and those of the detector's pbias sources rise, faster than the channels' charge leaves, so the inner nodes were left up to 0.4 V below vss in the bias and up to 0.68 V above vin in the detector (start-up re-enable and shutdown benches). Each inner node is now clamped to its rail while active is low. The clamp on the range leg's top node at first drew 0.14 mA from vin while disabled, through the range switch from the comparator's reference diode, and took the disabled input current to 232 uA at tt (disable bench). The range switch now opens while the bias is off as well.
 
+Model run stopped with the rated switches' parameters
+-----------------------------------------------------
+With the parameters that the block benches measure on the rated switches, the behavioural model's run stopped at 4.4 us at ff_hot in both ranges with a timestep of 6e-22 s at the board's node, after warnings of a singular matrix at sw (.ci/run on 68e6610). A 5% change of ron_p or tau was enough to let it through, so the run sat at the edge of what the default tolerance resolves. At a reltol of 1e-4 the run completes at every corner and range, and with ron_p, rdamp and tau moved by up to 50% at ff_hot.
+
+Planted power-PMOS fault crashed the model bench
+------------------------------------------------
+The planted fault first gave the power PMOS a tenth of its fingers. With 5 V devices that is 18 ohm at ss_cold, and the transistors then barely switched, so the model bench found too few edges to compare and exited with an error, which sign-off counts as no catch (.ci/run on 68e6610). The fault is now 1048 fingers for 2048, a mistyped digit: the PMOS reads 3.51 ohm against the 2 ohm row, and the run completes (model bench, ss_cold, range 0).
+

@@ -16,37 +16,40 @@ natrail is a linear-assisted hybrid buck regulator for SKY130. A class-AB linear
                                               natrail_cout (10 pF) and natrail_pulldown on vout
 ```
 
-Below the lower trip the converter rests and the linear stage supplies the load. Above the upper trip the comparator turns the power PMOS on, the inductor current rises and the linear current falls, until the lower trip turns the PMOS off and the NMOS freewheels. The linear stage supplies or sinks the difference at every instant, so vout is held by the linear loop alone. A feed-forward network in the core, switched by range, subtracts part of the chain's own delay from the sensed current. After the detector has latched at light load, a damping switch from sw to vout stops the inductor's ring with the switch node. At enable natrail_softstart ramps the OTA's reference from vss once the bias is ready, so vout rises without overshoot, and while disabled natrail_pulldown holds vout low with a limited current that leaves the native array off. The power NMOS and the driver's last stages return to pgnd, and every other block to vss, each ground on bond wires of its own. doc/datasheet.rst is the IP's reference manual: the design, its ports and conditions of use, the electrical characteristics, the trim procedure, the register map, the behavioural model and the results.
+Below the lower trip the converter rests and the linear stage supplies the load. Above the upper trip the comparator turns the power PMOS on, the inductor current rises and the linear current falls, until the lower trip turns the PMOS off and the NMOS freewheels. The linear stage supplies or sinks the difference at every instant, so vout is held by the linear loop alone. A feed-forward network in the core, switched by range, subtracts part of the chain's own delay from the sensed current. After the detector has latched at light load, a damping switch from sw to vout stops the inductor's ring with the switch node. At enable natrail_softstart ramps the OTA's reference from vss once the bias is ready, so vout rises without overshoot, and while disabled natrail_pulldown holds vout low with a limited current that leaves the native array off. The power switches, and every device that sees sw or pgnd's edge, are the kit's 5 V devices. The power NMOS and the driver's last stages return to pgnd, and every other block to vss, each ground on bond wires of its own, with a damped capacitor between them that returns the PMOS's turn-on charge on the die. Every whole-circuit bench reads each device's terminal voltages against the kit's ratings. doc/datasheet.rst is the IP's reference manual: the design, its ports and conditions of use, the electrical characteristics, the trim procedure, the register map, the behavioural model and the results.
 
 ## Results
 
-The figures below come from the sign-off run of signoff/natrail.toml that .ci/run made in a fresh clone of commit 944ab33, whose circuits and benches this tree keeps, and name their bench. That run stopped with SIGNOFF FAIL, because the model bench's run at ff_hot in range 1 stopped on a timestep after the model had been given the vin decoupling. The model is now as it was in commit c4dbe89, and the logic bench places the decoupling beside it. The model row below is from the sign-off run that .ci/run made on c4dbe89, whose model and circuits this tree keeps, and which stopped only on the logic bench. signoff sim of the model bench on this tree at tt and ss_cold in both ranges gave the same figures. The logic row is from signoff sim of the logic bench on this tree. The whole .ci/run was not run again on this tree. Every bench simulates natrail_core from its merged Magic extraction (capacitance only) and every other block from its schematic. The sign-off report of signoff/natrail.toml labels its rows "on the schematic" all the same. The worst value over the corners tt, ss_cold and ff_hot is given unless a corner is named. doc/datasheet.rst gives the minimum, typical and maximum of each.
+The figures below come from the sign-off run that .ci/run made in a fresh clone of commit 296f243, with an empty HOME, and name their bench. That run ended SIGNOFF OPEN for both configurations, with every failing row on the pending list. Every bench simulates natrail_core from its merged Magic extraction (capacitance only) and every other block from its schematic. The sign-off report of signoff/natrail.toml labels its rows "on the schematic" all the same. The worst value over the corners tt, ss_cold and ff_hot is given unless a corner is named. doc/datasheet.rst gives the minimum, typical and maximum of each.
 
 | figure | limit | value | bench, corner |
 |---|---|---|---|
 | mean vout at 15 mA, reset code, against the die's vss | 1.078 to 1.122 V | 1.101 V at tt, 1.101 to 1.102 V | system, all |
-| mean vout after trim, 8 held conditions, 5 mismatch samples | 1.078 to 1.122 V | 1.097 to 1.104 V (error before trim -0.23 to +0.45%) | trim, all |
-| ripple at 15 mA, against the die's vss | 20 mV | 15.3 to 18.0 mV | ripple, all |
-| deviation on the 0 to 15 mA step and back | 120 mV | 52.2 mV up, 50.8 mV back | step, all |
-| upper trip over window, 20 mismatch samples | 0.7 to 1.3 | 0.81 to 1.20 | trip, all |
-| lower trip over window, 20 mismatch samples | 0.7 to 1.3 | 0.61 to 1.57 (21 of 120 outside, unmet) | trip, all |
-| phase margin at 0 and 15 mA, 0 and 20 pF outside | 45 deg | 48.8 deg | loop, all |
-| start-up to within 2% | 20 us | 4.27 us | startup, all |
-| efficiency at 15 mA, 1.8 V | 70% | 79.8% (82.3% and 82.7% at tt) | efficiency, all |
+| mean vout after trim, 8 held conditions, 5 mismatch samples | 1.078 to 1.122 V | 1.097 to 1.103 V (error before trim +0.29 to +1.00%) | trim, all |
+| ripple at 15 mA, against the die's vss | 20 mV | 16.4 to 19.0 mV | ripple, all |
+| deviation on the 0 to 15 mA step and back | 120 mV | 52.4 mV up, 56.6 mV back | step, all |
+| upper trip over window, 20 mismatch samples | 0.7 to 1.3 | 0.85 to 1.13 | trip, all |
+| lower trip over window, 20 mismatch samples | 0.7 to 1.3 | 0.53 to 1.45 (11 of 120 outside, unmet) | trip, all |
+| phase margin at 0 and 15 mA, 0 and 20 pF outside | 45 deg | 49.1 deg | loop, all |
+| start-up to within 2% | 20 us | 4.22 us | startup, all |
+| efficiency at 15 mA, 1.8 V | 70% | 79.3% (81.3% and 81.8% at tt) | efficiency, all |
 | zero-load input current | 1.5 mA | 1.07 mA | idle, tt |
-| natrail_ctrl bench failures and unknown outputs after reset | 0 | 0 and 0 | logic, once (signoff sim on this tree) |
+| natrail_ctrl bench failures and unknown outputs after reset | 0 | 0 and 0 | logic, once |
 | natrail_ctrl setup and hold slack, slow and fast Liberty corners, 5% derate | 0 ns | 4.38, 4.75, 0.98 and 0.30 ns | flow, once |
 | natrail_ctrl detailed-route violations | 0 | 0 | flow, once |
-| start-up peak above 1.1 V, 0 and 15 mA (the project's row) | 120 mV | 7.8 mV | startup, all |
-| re-enable at 15 mA to within 2%, and its peak (the project's rows) | 20 us, 120 mV | 4.27 us, 7.8 mV | startup, all |
-| vout and vin's current with en low and no load (the project's rows) | 0.35 V, 150 uA | 0.30 V, 134 uA | disable, all |
-| power PMOS and NMOS on-resistance at ss, -40 C, 1.65 V (the project's rows) | 2 ohm | 1.81 and 1.81 ohm | model, ss_cold |
+| start-up peak above 1.1 V, 0 and 15 mA (the project's row) | 120 mV | 9.6 mV | startup, all |
+| re-enable at 15 mA to within 2%, and its peak (the project's rows) | 20 us, 120 mV | 4.21 us, 9.6 mV | startup, all |
+| vout and vin's current with en low and no load (the project's rows) | 0.35 V, 150 uA | 0.26 V, 129 uA | disable, all |
+| power PMOS and NMOS on-resistance at ss, -40 C, 1.65 V (the project's rows) | 2 ohm | 1.80 and 1.80 ohm | model, ss_cold |
 | conveyor's own phase margin at both trips of each range (the project's row) | 45 deg | 49.5 deg | conveyor, all |
-| vout from 6 to 8 us after the step back to zero load (the project's row) | 5 mV | 0.45 mV | step, all |
-| switching frequency at 15 mA, 1.8 V, range 0 and range 1 (the project's rows) | 4.2 to 7.8 and 8.4 to 15.6 MHz | 2.54 to 3.20 and 2.35 to 3.32 MHz (unmet) | efficiency, all |
-| model's switching frequency against the transistors, each range | 15% | 8.9% (2.2% at best) | model, all (sign-off run of c4dbe89) |
+| vout from 6 to 8 us after the step back to zero load (the project's row) | 5 mV | 0.82 mV | step, all |
+| largest magnitude of pgnd minus vss on the die (the project's rows) | 300 mV | 64.5 mV | system, step, startup, shutdown, all |
+| least margin of any MOSFET to its type's rating (the project's rows) | 0 V | -0.279 V at ff_hot, -0.009 V at tt, +0.142 V at ss_cold (unmet at ff_hot, and by 9 mV in the start-up at tt) | system, ripple, step, startup, shutdown, all |
+| least margin of any junction's forward bias to its bound, with sw's bounds (the project's rows) | 0 V | -0.737 V (unmet) | system, step, startup, shutdown, all |
+| switching frequency at 15 mA, 1.8 V, range 0 and range 1 (the project's rows) | 4.2 to 7.8 and 8.4 to 15.6 MHz | 2.47 to 3.06 and 2.30 to 3.15 MHz (unmet) | efficiency, all |
+| model's switching frequency against the transistors, each range | 15% | 7.3% (0.6% at best) | model, all |
 
-natrail_core passes DRC in Magic and KLayout and matches its schematic in netgen, with an area of 70,111 um2 (signoff run of signoff/natrail_core.toml on this tree, outside .ci/run, SIGNOFF OPEN on its lower trip: 0.85 to 1.48, 7 of 40 samples outside at tt). Three planted faults in signoff/natrail.toml (a quarter-size Miller capacitor, a power PMOS with a tenth of its fingers, and a shift register that resets to zero) and one in signoff/natrail_core.toml (the replica on the output plate) are each caught. The simulations of signoff/natrail.toml took 3108 s and its faults 307 s on 8 cores, over the 30 minutes that the sign-off is allowed, and signoff/pending says why.
+natrail_core passes DRC in Magic and KLayout and matches its schematic in netgen, with an area of 70,111 um2, and its own lower-trip row reads 0.76 to 1.37 with 3 of 40 samples outside at tt (same .ci/run, SIGNOFF OPEN). Three planted faults in signoff/natrail.toml (a quarter-size Miller capacitor, a power PMOS of 1048 fingers for 2048, and a shift register that resets to zero) and one in signoff/natrail_core.toml (the replica on the output plate) are each caught. .ci/run took 1111 s on 8 cores and 105.5 CPU-minutes, within the 30 minutes and 180 CPU-minutes that the sign-off is allowed.
 
 signoff/pending lists every row not met, each with its measured figure.
 
@@ -64,7 +67,7 @@ Run every test and the sign-off, as CI does:
 
 `make test` runs the scripts' tests with pytest, draws the core (`make layout`: tools/draw_core.py writes build/gds/natrail_core.gds, `signoff extract` extracts it and tools/merge_extracted.py merges each side's primary units), and then runs `signoff run signoff/natrail.toml` and `signoff run signoff/natrail_core.toml`. The last line of each sign-off is its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is on the pending list.
 
-Longer runs are make targets: `make records` (efficiency and ripple against load in both ranges and line regulation, from the behavioural model with its parameters from the transistors at tt), `make model` (the model compiled for the development deck benches/dev/model.sp), `make shutdown` (en falling at 15 mA and right after the step back, at every corner), `make disable` (the disabled rail shorted on the die and under a resistive load), `make substrate` (the ripple with the substrate link between the grounds at 10 ohm, 500 ohm and open), `make loop_capacitance` (the linear loop's phase margin with 50 to 200 pF outside), `make delay` (the sensing chain's own delay), `make crossings` (each block's shortest bench at the crossings of process, supply, temperature and passives, summarised in build/crossings/summary.md), `make tables` (the gm/ID tables) and `make sizes` (the sizing scripts). tools/trip_budget.py prints the trip budget, and tools/trip_statistics.py the trip ratios' statistics from a sign-off run's values.
+Longer runs are make targets: `make records` (efficiency and ripple against load in both ranges and line regulation, from the behavioural model with its parameters from the transistors at tt), `make model` (the model compiled for the development deck benches/dev/model.sp), `make shutdown` (en falling at 15 mA and right after the step back, at every corner), `make disable` (the disabled rail shorted on the die and under a resistive load), `make substrate` (the ripple with the substrate link between the grounds at 10 ohm, 500 ohm and open), `make loop_capacitance` (the linear loop's phase margin with 50 to 200 pF outside), `make delay` (the sensing chain's own delay), `make crossings` (each block's shortest bench, the disable and start-up benches among them, at the crossings of process, supply, temperature and passives, summarised in build/crossings/summary.md), `make tables` (the gm/ID tables) and `make sizes` (the sizing scripts). tools/trip_budget.py prints the trip budget, tools/trip_statistics.py the trip ratios' statistics from a sign-off run's values, tools/size_switch.py the power switches' budget and tools/area.py the IP's area.
 
 ## Files
 
@@ -72,8 +75,8 @@ Longer runs are make targets: `make records` (efficiency and ripple against load
 |---|---|
 | cells | one ngspice subcircuit a block, and the top level natrail.sp |
 | benches | the sign-off benches, and development benches of single blocks in benches/dev |
-| measure | measurement scripts that turn waveforms into figures, the trim procedure, the model bench and the logic bench |
-| tools | the gm/ID sweep, the sizing scripts, the trip budget, the core's layout script and its extraction merge, the crossings runner, the model's records, the characteristics table and the plot scripts |
+| measure | measurement scripts that turn waveforms into figures, the device ratings, the trim procedure, the model bench and the logic bench |
+| tools | the gm/ID sweep, the sizing scripts, the trip budget, the area estimate, the core's layout script and its extraction merge, the crossings runner, the model's records, the characteristics table and the plot scripts |
 | signoff | the sign-off configurations of the regulator and of the drawn core, the locked limits and the pending list |
 | model | the Verilog-A behavioural model |
 | logic | natrail_ctrl, its self-checking Icarus bench, and the stock OpenROAD flow's script, configuration and constraints |
