@@ -1142,7 +1142,7 @@ The whole circuit regulates at every crossing, and the disabled rail keeps 82 mV
 Run time
 --------
 
-.ci/run in a fresh clone of commit 296f243 with an empty HOME took 1111 s on this 8-core machine and 105.5 CPU-minutes in all (102.8 user and 2.7 system), as its closing lines print, against 30 minutes and 180 CPU-minutes. The simulations of signoff/natrail.toml took 776 s and its faults 188 s, and signoff/natrail_core.toml about 230 s with its extraction, DRC and LVS. The previous tree (ebc2530) took 1186 s and 113 CPU-minutes on another machine. @@PREVIOUS@@
+.ci/run in a fresh clone of commit 296f243 with an empty HOME took 1111 s on this 8-core machine and 105.5 CPU-minutes in all (102.8 user and 2.7 system), as its closing lines print, against 30 minutes and 180 CPU-minutes. The simulations of signoff/natrail.toml took 776 s and its faults 188 s, and signoff/natrail_core.toml about 230 s with its extraction, DRC and LVS. The previous tree (ebc2530) took 1186 s and 113 CPU-minutes on another machine. The same .ci/run of the previous tree on this machine, run after this tree's with the machine otherwise idle, took 1168 s and 113.5 CPU-minutes (111.8 user and 1.7 system), so this tree runs about 5% faster than its predecessor despite the six shutdown runs that the rating rows add.
 
 The table gives each bench's analysis time a run, with ngspice on one thread a run and the extracted core, from the logs of that sign-off run. Every whole-circuit bench now keeps every node at the solver's own points for the ratings, and solves with KLU, which more than pays for the six shutdown runs that the rating rows add. The flow bench runs OpenROAD and the logic bench Icarus besides, which the table leaves out.
 

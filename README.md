@@ -49,7 +49,7 @@ The figures below come from the sign-off run that .ci/run made in a fresh clone 
 | switching frequency at 15 mA, 1.8 V, range 0 and range 1 (the project's rows) | 4.2 to 7.8 and 8.4 to 15.6 MHz | 2.47 to 3.06 and 2.30 to 3.15 MHz (unmet) | efficiency, all |
 | model's switching frequency against the transistors, each range | 15% | 7.3% (0.6% at best) | model, all |
 
-natrail_core passes DRC in Magic and KLayout and matches its schematic in netgen, with an area of 70,111 um2, and its own lower-trip row reads 0.76 to 1.37 with 3 of 40 samples outside at tt (same .ci/run, SIGNOFF OPEN). Three planted faults in signoff/natrail.toml (a quarter-size Miller capacitor, a power PMOS of 1048 fingers for 2048, and a shift register that resets to zero) and one in signoff/natrail_core.toml (the replica on the output plate) are each caught. .ci/run took 1111 s on 8 cores and 105.5 CPU-minutes, within the 30 minutes and 180 CPU-minutes that the sign-off is allowed.
+natrail_core passes DRC in Magic and KLayout and matches its schematic in netgen, with an area of 70,111 um2, and its own lower-trip row reads 0.76 to 1.37 with 3 of 40 samples outside at tt (same .ci/run, SIGNOFF OPEN). Three planted faults in signoff/natrail.toml (a quarter-size Miller capacitor, a power PMOS of 1048 fingers for 2048, and a shift register that resets to zero) and one in signoff/natrail_core.toml (the replica on the output plate) are each caught. .ci/run took 1111 s on 8 cores and 105.5 CPU-minutes, within the 30 minutes and 180 CPU-minutes that the sign-off is allowed, against 1168 s and 113.5 CPU-minutes for the previous tree (ebc2530) on the same machine.
 
 signoff/pending lists every row not met, each with its measured figure.
 
