@@ -126,7 +126,7 @@ Every row of the electrical characteristics holds under the conditions below, wh
    * - inductor
      - 47 uH with 3 ohm in series, 1 nH of bond wire at each end and 1 pF of pad and 1 pF of board trace on sw. Only the nominal value was simulated, so no tolerance of the inductor is covered
    * - capacitance on vout outside the IP
-     - 0 to 20 pF of pad, board and load. Every bench places 20 pF, and the loop bench also runs with none
+     - 0 to 20 pF of pad, board and load. Every bench places 20 pF, and the loop and ripple benches also run with none
    * - vref
      - 0.6 V through 1 kohm, driving one gate
    * - iref
