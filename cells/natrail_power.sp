@@ -37,14 +37,22 @@ xground_r pgnd ground_top sky130_fd_pr__res_generic_po w=12 l=1
 * A transmission gate of 5 V devices sits on sw, so that no diffusion off sw follows its
 * swing: with close low the NMOS's gate is at vss and the PMOS's at vin, and both stay off
 * from -0.8 V to vin + 0.8 V on sw. The resistor keeps damp_1 near vout while they are off.
-* The PMOS's well is on damp_1, not vin. Closed while sw rings above vin, it would otherwise
-* carry damp_1 above its well and forward-bias that junction.
+* The PMOS's well sits at vin through 250 kohm, so that its sw diffusion never conducts while sw
+* stands above vout, and follows damp_1 through 1 pF, so that the closed switch cannot carry
+* damp_1 above it while sw rings above vin at rest.
 * With sw near vout the 5 V devices have only 0.55 to 1.1 V of gate drive, so they are wide, and
 * the gate still adds to the resistor's 1.9 kohm at ss and -40 C.
 xdamp_n sw closed damp_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xdamp_p sw close_b damp_1 damp_1 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdamp_p sw close_b damp_1 damp_well sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 250 kohm and 1 pF, 250 ns against a 140 ns ring at rest
+xwell_r damp_well vin vss sky130_fd_pr__res_high_po w=0.35 l=250
+xwell_c damp_well damp_1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * 1.9 kohm
 xdamp_r damp_1 vout vss sky130_fd_pr__res_high_po w=0.69 l=3.4
+* The open gate still passes charge at every edge of sw, through its junctions and through the
+* NMOS, which conducts from damp_1 while the dead time holds sw at -0.8 V. 20 pF on damp_1 takes
+* that charge and hands it to vout over 40 ns, which the linear loop follows.
+xdamp_filter damp_1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=20 m=20
 
 * sw sensed on the gates of a 5 V inverter, which take its whole swing
 * The weak PMOS puts the threshold near 0.7 V, below vout at every corner. The capacitor holds
