@@ -37,15 +37,17 @@ xground_r pgnd ground_top sky130_fd_pr__res_generic_po w=12 l=1
 * A transmission gate of 5 V devices sits on sw, so that no diffusion off sw follows its
 * swing: with close low the NMOS's gate is at vss and the PMOS's at vin, and both stay off
 * from -0.8 V to vin + 0.8 V on sw. The resistor keeps damp_1 near vout while they are off.
-* The PMOS's well sits at vin through 250 kohm, so that its sw diffusion never conducts while sw
-* stands above vout, and follows damp_1 through 1 pF, so that the closed switch cannot carry
-* damp_1 above it while sw rings above vin at rest.
+* The PMOS's well sits a fifth of the way from damp_1 to vin, 0.11 to 0.17 V above damp_1, and
+* follows damp_1 through 1 pF. Its sw diffusion then passes only a few microamps while sw stands
+* above vout, and the closed switch cannot carry damp_1 above the well while sw rings above vin
+* at rest. The offset keeps damp_1's diffusion off when sw's falling edge pulls the well down.
 * With sw near vout the 5 V devices have only 0.55 to 1.1 V of gate drive, so they are wide, and
 * the gate still adds to the resistor's 1.9 kohm at ss and -40 C.
 xdamp_n sw closed damp_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xdamp_p sw close_b damp_1 damp_well sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 250 kohm and 1 pF, 250 ns against a 140 ns ring at rest
-xwell_r damp_well vin vss sky130_fd_pr__res_high_po w=0.35 l=250
+* 500 and 125 kohm, 3 uA at most from vin, and 100 ns with the 1 pF against a 140 ns ring at rest
+xwell_top damp_well vin vss sky130_fd_pr__res_high_po w=0.35 l=500
+xwell_bottom damp_well damp_1 vss sky130_fd_pr__res_high_po w=0.35 l=125
 xwell_c damp_well damp_1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * 1.9 kohm
 xdamp_r damp_1 vout vss sky130_fd_pr__res_high_po w=0.69 l=3.4

@@ -18,7 +18,7 @@ The power switches are the kit's 5 V devices, a pfet_g5v0d10v5 of 2048 fingers a
 
 The zero-current detector is a common-gate comparator on sw while the NMOS conducts, through a replica string of the NMOS's own fingers. The replica turns on only after a blanking delay, once the NMOS is fully on, and off with the driver's ng_off, two stages before ng falls. The driver latches the detector's decision until the next PMOS-on, so at light load the converter rests and the linear stage is the regulator. The driver senses pg and ng through short inverters into MIM loads for its dead time, and has tapered buffers of four stages to pg and three to ng. pg falls in about 4 ns, which turns the PMOS on slowly and keeps the charge into sw from ringing the grounds, and rises in about 1.5 ns to open it quickly.
 
-After the detector has latched, the inductor would ring with the switch node's capacitance for tens of microseconds. A damping switch from sw to vout (a transmission gate of 5 V devices in series with 1.9 kohm of res_high_po) is armed by the driver while both switches rest, and a latch in natrail_power closes it once sw has risen past a 5 V sense inverter's threshold near vout, where it carries almost no current. It opens with the next PMOS request. The transmission gate's PMOS has its well on the resistor's node, so that the closed switch never lifts a diffusion above its well while sw rings above vin.
+After the detector has latched, the inductor would ring with the switch node's capacitance for tens of microseconds. A damping switch from sw to vout (a transmission gate of 5 V devices in series with 1.9 kohm of res_high_po) is armed by the driver while both switches rest, and a latch in natrail_power closes it once sw has risen past a 5 V sense inverter's threshold near vout, where it carries almost no current. It opens with the next PMOS request. The transmission gate's PMOS has its well on a divider of res_high_po that holds it 0.11 to 0.17 V above the resistor's node, and 1 pF from the well to that node, so that its sw diffusion passes only a few microamps while sw stands above vout and the closed switch never lifts a diffusion above its well while sw rings above vin. 20 pF of cap_mim_m3_1 on the resistor's node takes the charge that the open gate passes at each switching edge, and hands it to vout slowly enough for the linear loop to follow.
 
 The divider is a 100 kohm res_high_po string with 16 taps of 0.5% of vout, selected by a four-level nfet tree mux. Code 8 gives 1.1 V. Its feed-forward and shunt capacitors cancel the divider pole and set the loop's crossover near 22 MHz. natrail_cout is 10 pF of cap_mim_m3_1. natrail_power carries 200 pF of cap_mim_m3_1 across vin and vss as local decoupling, and 300 pF more through 2 ohm of res_generic_po, which damps the ring of the decoupling with the vin bond wire. With the slow PMOS turn-on 150 pF in all would hold the ripple, but the decoupling also sets how far the die's supply rings above the board's at each edge (Power stage and device ratings).
 

@@ -19,7 +19,7 @@ Findings of the first review
      - Range 1 at 15 mA and ff_hot. A mean linear current of 0.65 mA and a crossover of 8 to 12 MHz leave 32 to 80 ohm of output impedance at the switching frequency, so the ripple reaches 22 to 47 mV.
      - serious
      - The loop is sized by gm_o times f_c, and the crossover is placed near 22 MHz.
-     - ripple row in both ranges at every corner; the loop bench prints Z_out at 6.1 and 12.2 MHz.
+     - ripple row in both ranges at every corner, with 20 pF and with no capacitance outside the IP; the loop bench prints Z_out at 6.1 and 12.2 MHz.
    * - R2
      - Zero load with a large output capacitor. The output pole near 26 MHz and the gn and divider poles leave 18 to 43 degrees of phase margin.
      - serious

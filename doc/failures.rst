@@ -231,6 +231,12 @@ Damping switch's well forward-biased
 ------------------------------------
 With the PMOS of the damping switch's transmission gate on vin, the closed switch carried damp_1 up with sw while sw rang above vin at rest, and forward-biased that diffusion by 0.26 V at ss_cold (step, start-up and shutdown benches). The PMOS's well is now on damp_1.
 
+Damping switch's current into vout at the switching edges
+----------------------------------------------------------
+With no capacitance on vout outside the IP the ripple at 15 mA read 21.46 mV at ss_cold in range 1, over its 20 mV, where every bench had placed 20 pF (ripple bench, extracted core). Part of it came from the damping switch, which is open at 15 mA. Its PMOS had its well on damp_1, so its sw diffusion conducted into the well in every on-phase once sw stood a diode drop above vout, and 44 uA flowed through the 1.9 kohm into vout at ff_hot. Its NMOS, with its gate at vss, conducted from damp_1 while the dead time held sw at -0.8 V, and pulled damp_1 0.4 to 0.5 V below vout at ss_cold. With the gate left out the row read 19.06 mV at ss_cold and 18.36 mV at ff_hot, both in range 1.
+
+Each attempt was run at ss_cold and ff_hot in range 1 with no capacitance outside. natrail_cout at 20 pF gave 19.08 and 19.38 mV and cost 0.8 degrees of the loop's margin with 20 pF outside. 10 pF on damp_1 gave 19.33 and 19.31 mV, and both together 18.94 and 19.31 mV. A well switch of two small 5 V PMOS with 20 pF on damp_1 gave 18.90 and 18.10 mV, but with their threshold near 1 V the well lagged damp_1, whose diffusion was forward-biased by up to 0.13 V at the edges and 0.38 V at rest (ripple, step and shutdown benches). The well tied to damp_1 through 250 kohm and 1 pF still left 0.05 to 0.09 V. The well at vin through 250 kohm, with 1 pF to damp_1, forward-biased nothing, but its body effect left the closed PMOS nearly off with sw near vout, so the damping switch measured 325 kohm at ss_cold and 11.8 kohm at tt against 14.1 and 3.64 kohm before, and with 3.33 kohm at ff_hot the model bench's run stopped on a timestep at 1.3 us in range 1 (.ci/run on 29cf51e). The well now sits a fifth of the way from damp_1 to vin through 125 and 500 kohm and follows damp_1 through 1 pF, so that it stands 0.11 to 0.17 V above damp_1, and 20 pF on damp_1 takes the charge that the open gate still passes at each edge. No diffusion of the gate is then forward-biased on the ripple, step and shutdown benches (least margin 0.055 V at ss_cold), the ripple reads 18.93 and 18.13 mV at ss_cold and ff_hot in range 1 with no capacitance outside, the damping switch measures 22.1 kohm at ss_cold and 2.52 kohm at ff_hot, the ring at rest 1.26 mV at ss_cold (0.82 mV before), and natrail_cout stays at 10 pF.
+
 Level shifter released before ready
 -----------------------------------
 natrail_lshift's clamps let go with active while the OTA's output was held until ready. In between, gn stood a VSG above the held output, the native array lifted vout to 0.47 V at ss_cold before ready, and that step coupled through the low side's gate into gp, which nothing held, to vin + 0.30 V at ss_cold and 2.04 V at ff_hot (start-up bench, re-enable at 15 mA). The clamps are now released by ready. vout then stays at 0.02 to 0.05 V at ss_cold and 0.15 to 0.19 V at ff_hot until ready, and gp stays within 3 mV of vin (same runs).
