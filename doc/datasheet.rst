@@ -24,7 +24,7 @@ The divider is a 100 kohm res_high_po string with 16 taps of 0.5% of vout, selec
 
 natrail has two grounds. vss returns the analog blocks, natrail_cout, the vin decoupling with its damper, and the load, so that the loop of the on-phase current (decoupling, PMOS, inductor, load) closes on the die. pgnd returns the power NMOS and the last stage of each gate buffer, so that their edge currents stay out of vss. At each PMOS turn-on the charge that lifts sw leaves through the NMOS's junction into pgnd, and 50 pF of cap_mim_m3_1 through 4 ohm from pgnd to vss returns it on the die instead of through both ground wires. Each ground has bond wires of its own. The two share the substrate, which the top-level netlist models as a resistor between them (the subcircuit parameter substrate, 500 ohm by default). Two rows of p+ taps facing each other over a length L of 300 um at a distance d of 100 um, each w = 1 um wide, in a substrate of about 10 ohm cm give rho/(pi L) ln(2d/w), about 560 ohm. The kit gives no substrate resistivity, so 10 ohm cm is an assumption, and the power switches are not drawn yet, so the distance is the planned one.
 
-The link hardly moves the ripple, because the decoupling returns to vss, the NMOS's current to pgnd and the turn-on charge through the ground capacitor either way (make substrate on this tree, ripple bench at 15 mA, extracted core):
+The link hardly moves the ripple, because the decoupling returns to vss, the NMOS's current to pgnd and the turn-on charge through the ground capacitor either way (make substrate on this tree, ripple bench at 15 mA, extracted core, with 20 pF and with no capacitance outside the IP):
 
 .. list-table::
    :header-rows: 1
@@ -33,14 +33,14 @@ The link hardly moves the ripple, because the decoupling returns to vss, the NMO
      - ripple at tt, range 0
      - ripple at ss_cold, range 1
    * - 10 ohm
-     - 16.0 mV
-     - 17.5 mV
+     - 15.4 and 16.8 mV
+     - 18.6 and 18.5 mV
    * - 500 ohm, the netlist's default
-     - 16.4 mV
-     - 17.9 mV
+     - 15.8 and 16.4 mV
+     - 18.6 and 18.9 mV
    * - open
-     - 16.4 mV
-     - 17.9 mV
+     - 15.8 and 16.4 mV
+     - 18.6 and 19.0 mV
 
 Block diagram
 -------------
@@ -137,7 +137,7 @@ Every row of the electrical characteristics holds under the conditions below, wh
 Electrical characteristics
 --------------------------
 
-The figures come from the sign-off run that .ci/run made in a fresh clone of commit 296f243 (README, Results). Minimum and maximum are over the corners tt, ss_cold and ff_hot, both ranges and the mismatch samples where a row has them, and typical is tt. Every bench but logic and flow simulates natrail_core from its merged extraction and the other blocks from their schematics. The rows marked model are the parameters that the model bench measures on the transistors before it runs the model. signoff/natrail.toml holds each row's limit, and a row that misses it is listed under Pending rows. The damping switch's 14.1 kohm is at ss_cold, where its 5 V devices have little gate drive with sw near vout, and the ring at rest still holds there.
+The figures come from the sign-off run that .ci/run made in a fresh clone of commit ca89c32 (README, Results). Minimum and maximum are over the corners tt, ss_cold and ff_hot, both ranges and the mismatch samples where a row has them, and typical is tt. Every bench but logic and flow simulates natrail_core from its merged extraction and the other blocks from their schematics. The rows marked model are the parameters that the model bench measures on the transistors before it runs the model. signoff/natrail.toml holds each row's limit, and a row that misses it is listed under Pending rows. The damping switch's 22.1 kohm is at ss_cold, where its 5 V devices have little gate drive with sw near vout, and the ring at rest still holds there.
 
 .. list-table::
    :header-rows: 1
@@ -157,31 +157,37 @@ The figures come from the sign-off run that .ci/run made in a fresh clone of com
    * - output voltage after trim, 8 held conditions, 5 samples a corner
      - 1.097
      - 
-     - 1.103
+     - 1.104
      - V
      - trim
    * - error before trim, same samples
-     - +0.29
+     - -0.23
      - 
-     - +1.00
+     - +1.17
      - %
      - trim
    * - ripple at 15 mA, each range
      - 
-     - 16.4 and 17.0
-     - 19.0
+     - 15.8 and 16.4
+     - 18.6
+     - mV
+     - ripple
+   * - ripple at 15 mA, each range, no capacitance outside the IP
+     - 
+     - 16.4 and 16.6
+     - 18.9
      - mV
      - ripple
    * - deviation on the 0 to 15 mA step, 100 ns edges
      - 
-     - 44.4
-     - 52.4
+     - 44.2
+     - 51.9
      - mV
      - step
    * - deviation on the step back
      - 
-     - 49.0 and 54.8
-     - 56.6
+     - 49.4 and 54.0
+     - 55.8
      - mV
      - step
    * - upper trip over its window edge, 20 samples a corner
@@ -210,19 +216,19 @@ The figures come from the sign-off run that .ci/run made in a fresh clone of com
      - startup
    * - start-up peak above 1.1 V, 0 and 15 mA
      - 2.2
-     - 2.2 and 7.1
-     - 9.6
+     - 2.2 and 6.0
+     - 8.2
      - mV
      - startup
    * - re-enable at 15 mA to within 2%, and its peak above 1.1 V
-     - 3.26 and 6.9
-     - 3.67 and 6.9
-     - 4.21 and 9.6
+     - 3.25 and 5.0
+     - 3.67 and 5.9
+     - 4.21 and 8.2
      - us, mV
      - startup (case 1)
    * - vout and vin's current with en low and no load
-     - 0.062 and 58
-     - 0.155 and 88
+     - 0.063 and 59
+     - 0.156 and 88
      - 0.260 and 129
      - V, uA
      - disable
@@ -245,7 +251,7 @@ The figures come from the sign-off run that .ci/run made in a fresh clone of com
      - MHz
      - efficiency
    * - switching frequency at 15 mA and 1.8 V, range 1
-     - 2.30
+     - 2.29
      - 2.71
      - 3.15
      - MHz
@@ -258,25 +264,25 @@ The figures come from the sign-off run that .ci/run made in a fresh clone of com
      - conveyor
    * - vout peak to peak 6 to 8 us after the step back
      - 0.27
-     - 0.38 and 0.38
-     - 0.82
+     - 0.36 and 0.67
+     - 1.26
      - mV
      - step
    * - largest magnitude of pgnd minus vss on the die
      - 0.9
      - 1.0 to 63.2
-     - 64.5
+     - 64.3
      - mV
      - system, ripple, step, startup, shutdown
    * - least margin of any MOSFET to its type's rating
      - -0.279
-     - -0.009 to +0.015
-     - +0.188
+     - -0.008 to +0.023
+     - +0.193
      - V
      - system, ripple, step, startup, shutdown
    * - least margin of any junction's forward bias to its type's bound, with sw's bounds
      - -0.737
-     - -0.634 to -0.398
+     - -0.633 to -0.398
      - -0.275
      - V
      - system, step, startup, shutdown
@@ -293,9 +299,9 @@ The figures come from the sign-off run that .ci/run made in a fresh clone of com
      - ohm
      - model (switch block bench)
    * - damping switch resistance
-     - 2.57
-     - 3.64
-     - 14.1
+     - 2.52
+     - 3.95
+     - 22.1
      - kohm
      - model (switch block bench)
    * - sensing chain delay, feed-forward out, range 0, rising and falling
@@ -317,9 +323,9 @@ The figures come from the sign-off run that .ci/run made in a fresh clone of com
      - ns
      - model (triangle block bench)
    * - model switching frequency against the transistors, 15 mA
-     - 0.6
+     - 0.7
      - 
-     - 7.3
+     - 8.6
      - %
      - model
    * - logic bench failures and unknown outputs after reset
@@ -344,7 +350,7 @@ The figures come from the sign-off run that .ci/run made in a fresh clone of com
 Operation
 ---------
 
-At 15 mA, tt and 1.8 V the converter switches at 2.80 MHz in range 0 and 2.71 MHz in range 1 (efficiency bench of the sign-off run of 296f243, extracted core). The product of window and frequency is fixed by the inductor (An Efficient CMOS LDO-Assisted DC/DC Buck Regulator, Section II, Eq. 3 to 5), so the narrower window of range 1 would switch faster. The sensing chain's delay widens each window, and it takes 56 to 81 ns at tt (the model bench's delay block bench, extracted core), so both ranges switch near 3 MHz. The system bench prints the delay left after the feed-forward, 45 and 37 ns at the upper and lower trips of range 0 at tt, the driver's delay included.
+At 15 mA, tt and 1.8 V the converter switches at 2.80 MHz in range 0 and 2.71 MHz in range 1 (efficiency bench of the sign-off run of ca89c32, extracted core). The product of window and frequency is fixed by the inductor (An Efficient CMOS LDO-Assisted DC/DC Buck Regulator, Section II, Eq. 3 to 5), so the narrower window of range 1 would switch faster. The sensing chain's delay widens each window, and it takes 56 to 81 ns at tt (the model bench's delay block bench, extracted core), so both ranges switch near 3 MHz. The system bench prints the delay left after the feed-forward, 45 and 37 ns at the upper and lower trips of range 0 at tt, the driver's delay included.
 
 .. image:: plots/switching_range0.png
    :width: 500
@@ -352,14 +358,14 @@ At 15 mA, tt and 1.8 V the converter switches at 2.80 MHz in range 0 and 2.71 MH
 .. image:: plots/switching_range1.png
    :width: 500
 
-The plots are drawn by tools/plot_waves.py from the ripple bench of the sign-off run of 296f243 (tt, 15 mA, extracted core), with vout taken against the die's vss. vout steps at each switching edge, where the inductor's slope changes and the linear stage's current turns.
+The plots are drawn by tools/plot_waves.py from the ripple bench of the sign-off run of ca89c32 (tt, 15 mA, extracted core), with vout taken against the die's vss. vout steps at each switching edge, where the inductor's slope changes and the linear stage's current turns.
 
 Below about 2 mA of load the zero-current detector holds the NMOS off once the inductor current has fallen to 1 to 3 mA, and the converter rests between bursts.
 
 .. image:: plots/step_range0.png
    :width: 500
 
-The plot shows the 0 to 15 mA step and back at tt in range 0 (step bench of the sign-off run of 296f243, extracted core). Over the corners and both ranges the output deviates by at most 52.4 mV on the step up and 56.6 mV on the step back (sign-off run of 296f243).
+The plot shows the 0 to 15 mA step and back at tt in range 0 (step bench of the sign-off run of ca89c32, extracted core). Over the corners and both ranges the output deviates by at most 51.9 mV on the step up and 55.8 mV on the step back (same run).
 
 The loop is stable with 0 to 20 pF of pad, board and load capacitance on vout outside the IP. Every bench places 20 pF there, and the loop bench runs with 0 and 20 pF and reports the lower margin.
 
@@ -370,7 +376,7 @@ At en rising, natrail_bias starts first and the driver is released once ready ri
 
 At en falling the PMOS opens at once, the NMOS freewheels until the zero-current detector latches, and active keeps the bias, the linear stage and the detector on for 0.35 us more before the bias turns off and the soft start resets.
 
-The sign-off runs the shutdown bench at every corner in range 0, with the extracted core, for the rating rows (make shutdown runs it alone). Case 0 opens en at 5 us at 15 mA, with the load left on. Case 1 steps the load back to zero at 5 us and opens en 0.2 us later. The plan's limits for these runs are vout within 1.1 V +/- 10% and sw within -0.8 V and vin + 0.8 V. The figures below are from the sign-off run of 296f243. The NMOS's body diode holds sw near -0.8 V in each dead time at ss_cold, at every edge and not only at shutdown. Its lowest point is -0.81 V against the board's ground, and -0.785 V against pgnd, the NMOS's body, against which the ratings rows hold it at -0.8 V. In case 0 at tt the load pulls vout to 0.08 V after shutdown, where the damping switch cannot close, and sw rings for several microseconds.
+The sign-off runs the shutdown bench at every corner in range 0, with the extracted core, for the rating rows (make shutdown runs it alone). Case 0 opens en at 5 us at 15 mA, with the load left on. Case 1 steps the load back to zero at 5 us and opens en 0.2 us later. The plan's limits for these runs are vout within 1.1 V +/- 10% and sw within -0.8 V and vin + 0.8 V. The figures below are from the sign-off run of ca89c32. The NMOS's body diode holds sw near -0.8 V in each dead time at ss_cold, at every edge and not only at shutdown. Its lowest point is -0.81 V against the board's ground, and -0.784 V against pgnd, the NMOS's body, against which the ratings rows hold it at -0.8 V. In case 0 at tt the load pulls vout to 0.07 V after shutdown, where the damping switch cannot close, and sw rings for several microseconds.
 
 .. list-table::
    :header-rows: 1
@@ -383,40 +389,40 @@ The sign-off runs the shutdown bench at every corner in range 0, with the extrac
      - active falls after en
    * - tt
      - 0
-     - 14.9 mA
-     - 1.107 V
-     - -0.71 to 1.94 V
+     - 14.8 mA
+     - 1.106 V
+     - -0.71 to 1.79 V
      - 0.86 us
    * - tt
      - 1
      - 10.3 mA
-     - 1.157 V
-     - -0.71 to 1.95 V
+     - 1.156 V
+     - -0.71 to 1.79 V
      - 0.66 us
    * - ss_cold
      - 0
-     - 14.0 mA
-     - 1.109 V
-     - -0.81 to 2.03 V
+     - 14.1 mA
+     - 1.106 V
+     - -0.81 to 1.72 V
      - 0.91 us
    * - ss_cold
      - 1
      - 10.5 mA
-     - 1.166 V
-     - -0.81 to 2.04 V
+     - 1.156 V
+     - -0.81 to 1.72 V
      - 0.75 us
    * - ff_hot
      - 0
-     - 13.4 mA
-     - 1.110 V
+     - 14.7 mA
+     - 1.108 V
      - -0.55 to 1.94 V
-     - 0.74 us
+     - 0.79 us
    * - ff_hot
      - 1
-     - 8.4 mA
-     - 1.136 V
+     - 9.7 mA
+     - 1.146 V
      - -0.55 to 1.94 V
-     - 0.53 us
+     - 0.58 us
 
 While disabled, natrail_lshift holds gn at vss and gp at vin, natrail_core clamps its conveyor's error and sink-drive nodes to vss and its gain stage to vin, and natrail_pulldown sinks a limited current from vout from a bias of its own (a 400 kohm res_high_po into a diode, mirrored 32 times), since iref is shunted while active is low. The sink is not a switch to vss, because a rail held at vss leaves the native array with its gate and source both at vss, and the native conducts milliamps. vout instead settles where the native's own current, which rises tenfold for each 75 mV that vout falls, makes up the sink's current beyond the leakage into the rail. The sink draws 56 to 112 uA over the corners, which beats the power PMOS's leakage through the inductor (about 83 uA at ff_hot into a rail at 0.3 V). A load left on the disabled rail pulls vout lower still and draws its current from vin through the native array. The disable bench runs the whole circuit with en low from the start (extracted core). Case 0 is the row's case, with no load.
 
@@ -430,8 +436,8 @@ While disabled, natrail_lshift holds gn at vss and gp at vin, natrail_core clamp
      - ff_hot
    * - 0, no load
      - vout, vin's current
-     - 0.155 V, 88 uA
-     - 0.062 V, 58 uA
+     - 0.156 V, 88 uA
+     - 0.063 V, 59 uA
      - 0.260 V, 129 uA
    * - 1, vout shorted to vss on the die
      - vin's current
@@ -444,7 +450,7 @@ While disabled, natrail_lshift holds gn at vss and gp at vin, natrail_core clamp
      - 0.023 V, 0.32 mA, 0.35 mA
      - 0.157 V, 2.15 mA, 2.27 mA
 
-The rows hold the no-load case at every corner to 0.35 V, below the threshold of the 1.8 V devices that a next stage on the rail would use, and to 150 uA, a tenth of the idle current's limit. Case 0 is the sign-off run of 296f243. Cases 1 and 2 are make disable on an earlier tree, before the rated switches, and were not run again.
+The rows hold the no-load case at every corner to 0.35 V, below the threshold of the 1.8 V devices that a next stage on the rail would use, and to 150 uA, a tenth of the idle current's limit. Case 0 is the sign-off run of ca89c32. Cases 1 and 2 are make disable on an earlier tree, before the rated switches, and were not run again.
 
 Power stage and device ratings
 ------------------------------
@@ -479,16 +485,16 @@ The gates take 0.17 mW at 3 MHz, 1.0% of the 16.5 mW output, and would take 2.1%
      - cmp rising to sw rising (PMOS on)
      - cmp falling to sw falling (PMOS off)
    * - tt
-     - 4.85 ns
-     - 2.05 ns
+     - 4.86 ns
+     - 2.06 ns
    * - ss_cold
-     - 7.04 ns
-     - 2.29 ns
+     - 7.07 ns
+     - 2.25 ns
    * - ff_hot
-     - 3.77 ns
-     - 1.94 ns
+     - 3.80 ns
+     - 1.97 ns
 
-At each PMOS turn-on the charge that lifts sw comes from the vin decoupling on vss and leaves through the NMOS's junction into pgnd. The ground capacitor returns it on the die. The rows ground_bounce hold the magnitude of pgnd minus vss to 300 mV on every whole-circuit bench, so that the n+ diffusions at vss beside the power stage, whose substrate pgnd's taps hold, stay within the kit's 0.3 V of forward bias for nfet_01v8's junction, and those at pgnd within the same the other way. It reads 64.5 mV at most. With the 1.8 V switches and no ground capacitor the grounds rang against each other from -0.98 to +0.65 V near 2 GHz.
+At each PMOS turn-on the charge that lifts sw comes from the vin decoupling on vss and leaves through the NMOS's junction into pgnd. The ground capacitor returns it on the die. The rows ground_bounce hold the magnitude of pgnd minus vss to 300 mV on every whole-circuit bench, so that the n+ diffusions at vss beside the power stage, whose substrate pgnd's taps hold, stay within the kit's 0.3 V of forward bias for nfet_01v8's junction, and those at pgnd within the same the other way. It reads 64.3 mV at most. With the 1.8 V switches and no ground capacitor the grounds rang against each other from -0.98 to +0.65 V near 2 GHz.
 
 measure/ratings.py reads every MOSFET of every whole-circuit run (system, ripple, efficiency, step, start-up and shutdown benches) from the solver's own points, each against its own terminals' nodes, with the source taken as the lower diffusion of an NMOS and the higher of a PMOS. It holds each type to the operating voltages of the kit's documentation (SkyWater SKY130 PDK, Device Details), the gate-drain and gate-bulk voltages to the gate-source rating, and prints the worst device, value and time of each quantity. The diffusions on sw are the power stage's body diodes, which conduct in every dead time by design. They are left out of the body figures, and sw itself is held at or above -0.8 V against pgnd and at most 0.8 V above vin. Every other junction keeps the kit's range. MIM capacitors and poly resistors are not read.
 
@@ -508,8 +514,8 @@ measure/ratings.py reads every MOSFET of every whole-circuit run (system, ripple
      - 1.95 V
      - 0.3 V
      - 1.95 V
-     - -0.009 V
-     - -0.151 V
+     - -0.008 V
+     - -0.152 V
      - 0.66 V
    * - nfet_01v8_lvt
      - 1.95 V
@@ -518,13 +524,13 @@ measure/ratings.py reads every MOSFET of every whole-circuit run (system, ripple
      - 1.95 V
      - +0.125 V
      - -0.019 V
-     - 0.34 V
+     - 0.33 V
    * - nfet_03v3_nvt
      - 3.3 V
      - 3.3 V
      - 0 V
      - 3.3 V
-     - +1.478 V
+     - +1.480 V
      - +1.337 V
      - none
    * - nfet_g5v0d10v5
@@ -540,15 +546,15 @@ measure/ratings.py reads every MOSFET of every whole-circuit run (system, ripple
      - 1.95 V
      - 0.1 V
      - 1.95 V
-     - -0.009 V
+     - -0.008 V
      - -0.279 V
-     - 0.16 V
+     - 0.15 V
    * - pfet_01v8_lvt
      - 1.95 V
      - 1.95 V
      - 0.1 V
      - 1.95 V
-     - +0.097 V
+     - +0.096 V
      - -0.045 V
      - 0.84 V
    * - pfet_g5v0d10v5
@@ -556,11 +562,11 @@ measure/ratings.py reads every MOSFET of every whole-circuit run (system, ripple
      - 5.5 V
      - 0 V
      - 5.5 V
-     - +2.870 V
+     - +2.871 V
      - +2.968 V
      - 0.11 V
 
-At tt and ss_cold every device keeps within its rating but for natrail_core's output inverter, whose input the gain stage's clamp lifts 9 mV past vin when active rises at enable (1.959 V at tt). At ff_hot the board supplies 1.95 V, the rating of the 1.8 V devices, and the die's vin rings above it against vss at each PMOS edge, so every 1.8 V device across the supply sees a few tens of millivolts more, and nodes kicked past that supply more still. The 1.8 V blocks need a supply of their own, filtered from the pad, and the core then needs its native array's drains and its 1.8 V devices on separate nets (Design failures, Die supply above the 1.8 V devices' rating at 1.95 V). The rows that miss are in signoff/pending with their figures.
+At tt and ss_cold every device keeps within its rating but for natrail_core's output inverter, whose input the gain stage's clamp lifts 8 mV past vin when active rises at enable (1.958 V at tt). At ff_hot the board supplies 1.95 V, the rating of the 1.8 V devices, and the die's vin rings above it against vss at each PMOS edge, so every 1.8 V device across the supply sees a few tens of millivolts more, and nodes kicked past that supply more still. The 1.8 V blocks need a supply of their own, filtered from the pad, and the core then needs its native array's drains and its 1.8 V devices on separate nets (Design failures, Die supply above the 1.8 V devices' rating at 1.95 V). The rows that miss are in signoff/pending with their figures.
 
 The forward biases above are the junctions that sw's edges and the core's wake still drive past their rails. The detector's replica string follows sw below vss at some edges before its clamps hold it (0.66 V at ss_cold). ng dips about 0.1 V below pgnd and pg rises about 0.06 V above vin as sw couples through the switches' gates, against the 5 V devices' 0 V. natrail_core's replica low side has its well on vout, and x rises 0.84 V above it while the core wakes (re-enable at ss_cold). These stand in signoff/pending under the rows junction_forward.
 
@@ -575,14 +581,14 @@ natrail's area is the drawn core and an estimate of the other blocks from their 
    * - natrail_core
      - 70,111 um2
      - drawn
-   * - natrail_power (switches 38,000 um2, 550 MIM plates 296,000 um2)
-     - 335,000 um2
+   * - natrail_power (switches 38,000 um2, 571 MIM plates 307,000 um2)
+     - 347,000 um2
      - estimated
    * - natrail_lshift, natrail_cout, natrail_driver and the other blocks
      - 27,000 um2
      - estimated
    * - natrail
-     - 432,000 um2
+     - 444,000 um2
      -
 
 Production trim
@@ -590,7 +596,7 @@ Production trim
 
 Read the mean output at 1.8 V, 7.5 mA and 27 C with the reset code 8. The code is then 8 - round((reading / 1.1 - 1) / 0.005), held within 0 to 15, and it is kept for every supply, load and temperature. measure/trim.py does the same on the transistors, and prints the reading, the error before trim and the code.
 
-Over the 5 mismatch samples of each corner, the reading at the reset code lies +0.29 to +1.00% from 1.1 V, and the trimmed output stays within 1.097 to 1.103 V over the 8 held conditions (trim bench of the sign-off run of 296f243, extracted core).
+Over the 5 mismatch samples of each corner, the reading at the reset code lies -0.23 to +1.17% from 1.1 V, and the trimmed output stays within 1.097 to 1.104 V over the 8 held conditions (trim bench of the sign-off run of ca89c32, extracted core).
 
 Configuration register
 ----------------------
@@ -668,7 +674,7 @@ The logic bench (measure/logic.py) runs a self-checking Icarus bench with a fixe
    * - detailed-route violations
      - 0
 
-The figures are from the logic and flow benches of the sign-off run of 296f243. A planted fault that resets the shift register to zero instead of the reset frame is caught by the logic bench.
+The figures are from the logic and flow benches of the sign-off run of ca89c32. A planted fault that resets the shift register to zero instead of the reset frame is caught by the logic bench.
 
 Behavioural model
 -----------------
@@ -718,43 +724,43 @@ The ac run gives the feed-forward a small-signal lead of 34 to 36 ns in range 0 
      - ripple, model and transistors (mV)
      - efficiency, model and transistors (%)
    * - tt, 0
-     - 2.74
+     - 2.75
      - 2.80
      - 1.9%
-     - 10.9 and 16.4
+     - 10.9 and 15.8
      - 80.8 and 81.3
    * - tt, 1
      - 2.73
      - 2.71
-     - 0.6%
-     - 13.1 and 16.9
+     - 0.7%
+     - 13.1 and 16.4
      - 81.7 and 81.8
    * - ss_cold, 0
      - 2.50
      - 2.43
-     - 2.9%
-     - 9.5 and 17.0
+     - 2.7%
+     - 9.5 and 17.1
      - 83.9 and 83.8
    * - ss_cold, 1
      - 2.54
      - 2.64
-     - 3.9%
-     - 13.0 and 17.9
+     - 3.8%
+     - 13.0 and 18.6
      - 84.8 and 84.2
    * - ff_hot, 0
      - 2.94
-     - 2.74
-     - 7.3%
-     - 12.9 and 18.0
-     - 77.0 and 77.5
+     - 2.71
+     - 8.6%
+     - 13.0 and 16.7
+     - 77.0 and 77.6
    * - ff_hot, 1
      - 2.58
-     - 2.44
-     - 5.6%
-     - 14.7 and 19.0
-     - 77.5 and 78.0
+     - 2.41
+     - 6.8%
+     - 14.7 and 17.8
+     - 77.5 and 78.1
 
-The model's frequency holds within 7.3% of the transistors at every corner and range. Its ripple reads 20 to 45% low, because one gm_o stands for the output stage over the whole window, so ripple from the model is an estimate and the ripple row is judged on the transistors. The figures are from the model bench of the sign-off run of 296f243, with the extracted core. The model bench runs the behavioural model at a reltol of 1e-4, at which it rides through its switch edges at every corner.
+The model's frequency holds within 8.6% of the transistors at every corner and range. Its ripple reads 17 to 44% low, because one gm_o stands for the output stage over the whole window, so ripple from the model is an estimate and the ripple row is judged on the transistors. The figures are from the model bench of the sign-off run of ca89c32, with the extracted core. The model bench runs the behavioural model at a reltol of 1e-4, at which it rides through its switch edges at every corner.
 
 make records runs the model bench at tt at 1.65, 1.8 and 1.95 V and then the model alone over load and supply (tools/model_records.py). The plot below compares it with the transistors at 15 mA (the model bench's own run) and at 3 mA (the efficiency bench with a 3 mA load).
 
@@ -898,7 +904,7 @@ The lower trip of each range is the hardest to hold, because the replica unit ca
 
 Every term but the replica's own is at or near its share of the plan's budget. The replica's own term is 10 to 18% of the lower trip of range 1, so that trip cannot hold 20 samples inside 0.7 to 1.3 of its window at 0.6 mA of quiescent, and it is listed in signoff/pending. Halving the quiescent would halve the term but left 39 degrees of zero-load phase margin in a trial, and a replica of four units lowered the sigma to 10 to 12% but raised the error amplifier's systematic offset at ss_cold (doc/failures.rst).
 
-The table below gives the mean and sigma of each ratio over the 20 mismatch samples of each corner and range, from the values of the sign-off run of 296f243, with the extracted core (tools/trip_statistics.py on its spec/values.csv). The trip bench reads static trips, within 0.55% of a DC sweep. The budget's sigma for the lower trip is 8.4 to 10.9% in range 0 and 12.8 to 20.3% in range 1. The samples' sigma of the lower trip is 8.9 to 10.6% in range 0 and 13.2 to 19.4% in range 1, near the budget's given the spread of a sigma from 20 samples (about 16%). The lower trips' means sit from 4% below to 23% above their edges, most above at ss_cold, and 11 of the 120 lower trips lie outside 0.7 to 1.3, 10 of them in range 1. Every upper trip holds.
+The table below gives the mean and sigma of each ratio over the 20 mismatch samples of each corner and range, from the values of the sign-off run of ca89c32, with the extracted core (tools/trip_statistics.py on its spec/values.csv). The trip bench reads static trips, within 0.55% of a DC sweep. The budget's sigma for the lower trip is 8.4 to 10.9% in range 0 and 12.8 to 20.3% in range 1. The samples' sigma of the lower trip is 8.9 to 10.6% in range 0 and 13.2 to 19.4% in range 1, near the budget's given the spread of a sigma from 20 samples (about 16%). The lower trips' means sit from 4% below to 23% above their edges, most above at ss_cold, and 11 of the 120 lower trips lie outside 0.7 to 1.3, 10 of them in range 1. Every upper trip holds.
 
 .. list-table::
    :header-rows: 1
@@ -1024,7 +1030,7 @@ The table below gives the mean and sigma of each ratio over the 20 mismatch samp
 .. image:: plots/trip_spread.png
    :width: 500
 
-The plot shows each sample's trip ratio by corner and range, with the rows' band of 0.7 to 1.3 (trip bench of the sign-off run of 296f243, extracted core).
+The plot shows each sample's trip ratio by corner and range, with the rows' band of 0.7 to 1.3 (trip bench of the sign-off run of ca89c32, extracted core).
 
 Layout
 ------
@@ -1083,7 +1089,7 @@ Every bench simulates the core from Magic's capacitance extraction, with each si
 Crossings
 ---------
 
-make crossings runs the shortest bench of each block once, outside CI, at the crossings of process, supply, temperature and passives that the locked corners leave out: ss at 105 C and 1.65 V (ss_hot), ff at -40 C and 1.65 V (ff_cold_low_supply), ss at -40 C and 1.95 V (ss_cold_high_supply), ss at -40 C and 1.65 V with resistors and capacitors low (ss_cold_low_rc), and ff at 105 C and 1.95 V with resistors and capacitors high (ff_hot_high_rc). The loop bench covers the bias, the OTA, the level shifter and the output stage, the trip, delay and conveyor benches cover the sensing chain, the system bench covers the detector, the driver, the power switches and the divider, and the disable and start-up benches cover the pull-down, the soft start and the devices' ratings through the wake. The figures below come from one run of make crossings on this tree, with the extracted core. Trip points are nominal, with no mismatch.
+make crossings runs the shortest bench of each block once, outside CI, at the crossings of process, supply, temperature and passives that the locked corners leave out: ss at 105 C and 1.65 V (ss_hot), ff at -40 C and 1.65 V (ff_cold_low_supply), ss at -40 C and 1.95 V (ss_cold_high_supply), ss at -40 C and 1.65 V with resistors and capacitors low (ss_cold_low_rc), and ff at 105 C and 1.95 V with resistors and capacitors high (ff_hot_high_rc). The loop bench covers the bias, the OTA, the level shifter and the output stage, the trip, delay and conveyor benches cover the sensing chain, the system bench covers the detector, the driver, the power switches and the divider, and the disable and start-up benches cover the pull-down, the soft start and the devices' ratings through the wake. The figures below come from one run of make crossings on this tree. benches/crossings.toml names no layout, so these runs simulate natrail_core from its schematic, unlike the sign-off. Trip points are nominal, with no mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -1101,50 +1107,50 @@ make crossings runs the shortest bench of each block once, outside CI, at the cr
      - 59.7 deg
      - 1.00, 1.13
      - 1.01, 1.18
-     - 1.1010 V, 14.8 mV, 82.0%
-     - 0.222 V, 72 uA
+     - 1.1010 V, 15.3 mV, 82.0%
+     - 0.223 V, 72 uA
      - 4.34 and 4.39 us, 4.9 mV
    * - ff_cold_low_supply
      - 50.2 and 53.0 deg
      - 50.1 deg
      - 0.99, 1.10
      - 0.99, 1.14
-     - 1.1006 V, 18.6 mV, 83.4%
-     - 0.102 V, 83 uA
-     - 3.11 and 3.12 us, 9.5 mV
+     - 1.1006 V, 14.5 mV, 83.4%
+     - 0.103 V, 83 uA
+     - 3.11 and 3.12 us, 6.8 mV
    * - ss_cold_high_supply
      - 62.2 and 69.9 deg
      - 47.8 deg
      - 0.98, 1.08
      - 0.99, 1.11
-     - 1.1012 V, 18.2 mV, 80.9%
-     - 0.061 V, 74 uA
-     - 4.15 and 4.19 us, 9.7 mV
+     - 1.1012 V, 16.4 mV, 80.9%
+     - 0.062 V, 74 uA
+     - 4.15 and 4.19 us, 7.5 mV
    * - ss_cold_low_rc
      - 42.8 and 52.9 deg
      - 47.2 deg
      - 1.03, 1.14
      - 1.03, 1.20
-     - 1.1014 V, 17.5 mV, 83.5%
-     - 0.058 V, 73 uA
-     - 3.05 and 3.06 us, 10.2 mV
+     - 1.1014 V, 16.7 mV, 83.5%
+     - 0.058 V, 74 uA
+     - 3.05 and 3.06 us, 6.7 mV
    * - ff_hot_high_rc
      - 69.2 and 67.2 deg
      - 56.9 deg
      - 0.94, 1.00
      - 0.93, 0.93
-     - 1.1021 V, 15.3 mV, 77.5%
-     - 0.268 V, 101 uA
-     - 4.55 and 4.58 us, 8.4 mV
+     - 1.1021 V, 14.3 mV, 77.6%
+     - 0.269 V, 101 uA
+     - 4.55 and 4.60 us, 7.1 mV
 
-The whole circuit regulates at every crossing, and the disabled rail keeps 82 mV below its 0.35 V row at ff_hot_high_rc with the rated switches' leakage. The linear loop's zero-load margin with 20 pF outside misses its row at ss_cold_low_rc with 42.8 degrees, because the low MIM capacitance lifts the crossover to 29 MHz. More Miller capacitance would lower the crossover at every corner and take the ripple at ff_hot past its 20 mV, so the case is listed in signoff/pending. The start-up bench's ratings miss at the two crossings with a 1.95 V supply (-0.13 V at ss_cold_high_supply and -0.28 V at ff_hot_high_rc), for the reasons of Power stage and device ratings, and its junctions' forward bias misses at every crossing. The switching frequency in range 0 falls to 2.2 MHz at ss_hot, where the chain takes 66 ns at the upper trip.
+The whole circuit regulates at every crossing, and the disabled rail keeps 81 mV below its 0.35 V row at ff_hot_high_rc with the rated switches' leakage. The linear loop's zero-load margin with 20 pF outside misses its row at ss_cold_low_rc with 42.8 degrees, because the low MIM capacitance lifts the crossover to 29 MHz. More Miller capacitance would lower the crossover at every corner and take the ripple at ff_hot past its 20 mV, so the case is listed in signoff/pending. The start-up bench's ratings miss at the two crossings with a 1.95 V supply (-0.13 V at ss_cold_high_supply and -0.28 V at ff_hot_high_rc), for the reasons of Power stage and device ratings, and its junctions' forward bias misses at every crossing. The switching frequency in range 0 falls to 2.2 MHz at ss_hot, where the chain takes 66 ns at the upper trip.
 
 Run time
 --------
 
-.ci/run in a fresh clone of commit 296f243 with an empty HOME took 1111 s on this 8-core machine and 105.5 CPU-minutes in all (102.8 user and 2.7 system), as its closing lines print, against 30 minutes and 180 CPU-minutes. The simulations of signoff/natrail.toml took 776 s and its faults 188 s, and signoff/natrail_core.toml about 230 s with its extraction, DRC and LVS. The previous tree (ebc2530) took 1186 s and 113 CPU-minutes on another machine. The same .ci/run of the previous tree on this machine, run after this tree's with the machine otherwise idle, took 1168 s and 113.5 CPU-minutes (111.8 user and 1.7 system), so this tree runs about 5% faster than its predecessor despite the six shutdown runs that the rating rows add.
+.ci/run in a fresh clone of commit ca89c32 with an empty HOME took 1247 s on this 8-core machine and 122.7 CPU-minutes in all (119.6 user and 3.2 system), as its closing lines print, against 30 minutes and 180 CPU-minutes. The simulations of signoff/natrail.toml took 907 s and its faults 202 s, and signoff/natrail_core.toml about 230 s with its extraction, DRC and LVS. The same .ci/run of the previous tree (aeeb476, whose circuit is that of 296f243) on this machine, run after this tree's with only short scripts running beside it, took 1088 s and 101.7 CPU-minutes (99.0 user and 2.7 system), with 760 s for the simulations and 184 s for the faults. The ripple row with no capacitance outside adds six whole-circuit runs, about 7 CPU-minutes. The rest is a slower run of most benches, from none (shutdown) to 23% (trim) in the whole-circuit benches and about 13% in the loop and trip benches, which the change does not touch, so part of it is the machine's own spread between the two runs.
 
-The table gives each bench's analysis time a run, with ngspice on one thread a run and the extracted core, from the logs of that sign-off run. Every whole-circuit bench now keeps every node at the solver's own points for the ratings, and solves with KLU, which more than pays for the six shutdown runs that the rating rows add. The flow bench runs OpenROAD and the logic bench Icarus besides, which the table leaves out.
+The table gives each bench's analysis time a run, with ngspice on one thread a run and the extracted core, from the logs of both runs. Every whole-circuit bench keeps every node at the solver's own points for the ratings, and solves with KLU. The flow bench runs OpenROAD and the logic bench Icarus besides, which the table leaves out.
 
 .. list-table::
    :header-rows: 1
@@ -1153,62 +1159,77 @@ The table gives each bench's analysis time a run, with ngspice on one thread a r
      - runs in the sign-off
      - mean analysis a run (s)
      - longest (s)
+     - mean and longest, previous tree (s)
    * - system
      - 3
-     - 75
-     - 81
+     - 92
+     - 93
+     - 87 and 97
    * - ripple
-     - 6
-     - 71
-     - 82
+     - 12 (6 before)
+     - 72
+     - 84
+     - 65 and 72
    * - efficiency
      - 6
-     - 70
-     - 80
+     - 72
+     - 75
+     - 64 and 72
    * - step
      - 6
-     - 49
-     - 52
+     - 58
+     - 66
+     - 47 and 49
    * - startup
      - 9
-     - 66
-     - 85
+     - 68
+     - 82
+     - 60 and 76
    * - shutdown
      - 6
-     - 66
-     - 71
+     - 55
+     - 63
+     - 55 and 60
    * - idle
      - 1
-     - 12
-     - 12
+     - 16
+     - 16
+     - 13 and 13
    * - disable
      - 3
      - 0.5
-     - 0.6
+     - 0.5
+     - 0.5 and 0.6
    * - loop
      - 6
-     - 3.7
-     - 4.9
+     - 3.6
+     - 4.8
+     - 3.2 and 4.2
    * - conveyor
      - 3
      - 1.2
      - 1.5
+     - 1.3 and 1.5
    * - trip
      - 120
-     - 2.1
-     - 4.2
+     - 2.2
+     - 3.6
+     - 1.9 and 2.5
    * - trim (9 whole-circuit runs each)
      - 15
-     - 110
-     - 124
+     - 144
+     - 166
+     - 117 and 127
    * - model (block benches, the model and one whole-circuit run)
      - 6
-     - 149
-     - 155
+     - 145
+     - 152
+     - 136 and 142
    * - logic (the d_cosim run)
      - 1
-     - 1.5
-     - 1.5
+     - 1.8
+     - 1.8
+     - 1.6 and 1.6
 
 Each whole-circuit run solves its operating point with the comparator held low by .ic and without uic, so the inductor ramps from zero.
 
@@ -1221,7 +1242,7 @@ signoff/pending lists each row that the sign-off run does not meet, with its fig
    :header-rows: 1
 
    * - row
-     - figure on the extracted core (sign-off run of 296f243)
+     - figure on the extracted core (sign-off run of ca89c32)
      - reason
    * - trip_low, 0.7 to 1.3 of the lower window edge
      - 0.53 to 1.45, 11 of 120 samples outside, 10 of them in range 1. The core's own configuration, at tt, reads 0.76 to 1.37 with 3 of 40 outside
@@ -1230,11 +1251,11 @@ signoff/pending lists each row that the sign-off run does not meet, with its fig
      - 2.47 to 3.06 MHz
      - the sensing chain decides in 49 to 71 ns with the feed-forward out, the driver adds 4 to 7 ns, and the feed-forward's lead in operation is 16 to 23 ns
    * - switching_frequency_range1 (the project's row), 8.4 to 15.6 MHz at 1.8 V
-     - 2.30 to 3.15 MHz
+     - 2.29 to 3.15 MHz
      - the chain takes 60 to 92 ns, and the feed-forward of range 1 is held under its window's bound of about 20 ns and leads by 9 to 11 ns in operation
    * - device_ratings on the system, ripple, step, start-up, re-enable and shutdown benches (the project's rows), 0 V of margin
-     - -0.12 to -0.28 V at ff_hot, and -0.002 and -0.009 V in the start-up and re-enable at tt
-     - at a 1.95 V input the die's supply rings above the 1.8 V devices' rating at every edge, the detector's bias stack and the range switch of natrail_bias are kicked past the rails at the wake at ff_hot, and natrail_core's output inverter sees 1.959 V at enable (Power stage and device ratings)
+     - -0.12 to -0.28 V at ff_hot, and -0.003 and -0.008 V in the start-up and re-enable at tt
+     - at a 1.95 V input the die's supply rings above the 1.8 V devices' rating at every edge, the detector's bias stack and the range switch of natrail_bias are kicked past the rails at the wake at ff_hot, and natrail_core's output inverter sees 1.958 V at enable (Power stage and device ratings)
    * - junction_forward on the system, step, start-up, re-enable and shutdown benches (the project's rows), 0 V of margin
      - -0.28 to -0.74 V
      - the detector's replica string follows sw below vss at some edges, ng and pg are coupled past their rails by sw's edges against the 5 V devices' 0 V, and the core's replica well on vout is forward-biased while the core wakes

@@ -20,14 +20,14 @@ Below the lower trip the converter rests and the linear stage supplies the load.
 
 ## Results
 
-The figures below come from the sign-off run that .ci/run made in a fresh clone of commit 296f243, with an empty HOME, and name their bench. That run ended SIGNOFF OPEN for both configurations, with every failing row on the pending list. Every bench simulates natrail_core from its merged Magic extraction (capacitance only) and every other block from its schematic. The sign-off report of signoff/natrail.toml labels its rows "on the schematic" all the same. The worst value over the corners tt, ss_cold and ff_hot is given unless a corner is named. doc/datasheet.rst gives the minimum, typical and maximum of each.
+The figures below come from the sign-off run that .ci/run made in a fresh clone of commit ca89c32, with an empty HOME, and name their bench. That run ended SIGNOFF OPEN for both configurations, with every failing row on the pending list. Every bench simulates natrail_core from its merged Magic extraction (capacitance only) and every other block from its schematic. The sign-off report of signoff/natrail.toml labels its rows "on the schematic" all the same. The worst value over the corners tt, ss_cold and ff_hot is given unless a corner is named. doc/datasheet.rst gives the minimum, typical and maximum of each.
 
 | figure | limit | value | bench, corner |
 |---|---|---|---|
 | mean vout at 15 mA, reset code, against the die's vss | 1.078 to 1.122 V | 1.101 V at tt, 1.101 to 1.102 V | system, all |
-| mean vout after trim, 8 held conditions, 5 mismatch samples | 1.078 to 1.122 V | 1.097 to 1.103 V (error before trim +0.29 to +1.00%) | trim, all |
-| ripple at 15 mA, against the die's vss | 20 mV | 16.4 to 19.0 mV | ripple, all |
-| deviation on the 0 to 15 mA step and back | 120 mV | 52.4 mV up, 56.6 mV back | step, all |
+| mean vout after trim, 8 held conditions, 5 mismatch samples | 1.078 to 1.122 V | 1.097 to 1.104 V (error before trim -0.23 to +1.17%) | trim, all |
+| ripple at 15 mA, against the die's vss, 20 pF outside the IP | 20 mV | 15.8 to 18.6 mV | ripple, all |
+| deviation on the 0 to 15 mA step and back | 120 mV | 51.9 mV up, 55.8 mV back | step, all |
 | upper trip over window, 20 mismatch samples | 0.7 to 1.3 | 0.85 to 1.13 | trip, all |
 | lower trip over window, 20 mismatch samples | 0.7 to 1.3 | 0.53 to 1.45 (11 of 120 outside, unmet) | trip, all |
 | phase margin at 0 and 15 mA, 0 and 20 pF outside | 45 deg | 49.1 deg | loop, all |
@@ -37,19 +37,20 @@ The figures below come from the sign-off run that .ci/run made in a fresh clone 
 | natrail_ctrl bench failures and unknown outputs after reset | 0 | 0 and 0 | logic, once |
 | natrail_ctrl setup and hold slack, slow and fast Liberty corners, 5% derate | 0 ns | 4.38, 4.75, 0.98 and 0.30 ns | flow, once |
 | natrail_ctrl detailed-route violations | 0 | 0 | flow, once |
-| start-up peak above 1.1 V, 0 and 15 mA (the project's row) | 120 mV | 9.6 mV | startup, all |
-| re-enable at 15 mA to within 2%, and its peak (the project's rows) | 20 us, 120 mV | 4.21 us, 9.6 mV | startup, all |
+| start-up peak above 1.1 V, 0 and 15 mA (the project's row) | 120 mV | 8.2 mV | startup, all |
+| re-enable at 15 mA to within 2%, and its peak (the project's rows) | 20 us, 120 mV | 4.21 us, 8.2 mV | startup, all |
 | vout and vin's current with en low and no load (the project's rows) | 0.35 V, 150 uA | 0.26 V, 129 uA | disable, all |
 | power PMOS and NMOS on-resistance at ss, -40 C, 1.65 V (the project's rows) | 2 ohm | 1.80 and 1.80 ohm | model, ss_cold |
+| ripple at 15 mA with no capacitance outside the IP (the project's row) | 20 mV | 16.4 to 18.9 mV | ripple, all |
 | conveyor's own phase margin at both trips of each range (the project's row) | 45 deg | 49.5 deg | conveyor, all |
-| vout from 6 to 8 us after the step back to zero load (the project's row) | 5 mV | 0.82 mV | step, all |
-| largest magnitude of pgnd minus vss on the die (the project's rows) | 300 mV | 64.5 mV | system, step, startup, shutdown, all |
-| least margin of any MOSFET to its type's rating (the project's rows) | 0 V | -0.279 V at ff_hot, -0.009 V at tt, +0.142 V at ss_cold (unmet at ff_hot, and by 9 mV in the start-up at tt) | system, ripple, step, startup, shutdown, all |
+| vout from 6 to 8 us after the step back to zero load (the project's row) | 5 mV | 1.26 mV | step, all |
+| largest magnitude of pgnd minus vss on the die (the project's rows) | 300 mV | 64.3 mV | system, step, startup, shutdown, all |
+| least margin of any MOSFET to its type's rating (the project's rows) | 0 V | -0.279 V at ff_hot, -0.008 V at tt, +0.142 V at ss_cold (unmet at ff_hot, and by 8 mV in the start-up at tt) | system, ripple, step, startup, shutdown, all |
 | least margin of any junction's forward bias to its bound, with sw's bounds (the project's rows) | 0 V | -0.737 V (unmet) | system, step, startup, shutdown, all |
-| switching frequency at 15 mA, 1.8 V, range 0 and range 1 (the project's rows) | 4.2 to 7.8 and 8.4 to 15.6 MHz | 2.47 to 3.06 and 2.30 to 3.15 MHz (unmet) | efficiency, all |
-| model's switching frequency against the transistors, each range | 15% | 7.3% (0.6% at best) | model, all |
+| switching frequency at 15 mA, 1.8 V, range 0 and range 1 (the project's rows) | 4.2 to 7.8 and 8.4 to 15.6 MHz | 2.47 to 3.06 and 2.29 to 3.15 MHz (unmet) | efficiency, all |
+| model's switching frequency against the transistors, each range | 15% | 8.6% (0.7% at best) | model, all |
 
-natrail_core passes DRC in Magic and KLayout and matches its schematic in netgen, with an area of 70,111 um2, and its own lower-trip row reads 0.76 to 1.37 with 3 of 40 samples outside at tt (same .ci/run, SIGNOFF OPEN). Three planted faults in signoff/natrail.toml (a quarter-size Miller capacitor, a power PMOS of 1048 fingers for 2048, and a shift register that resets to zero) and one in signoff/natrail_core.toml (the replica on the output plate) are each caught. .ci/run took 1111 s on 8 cores and 105.5 CPU-minutes, within the 30 minutes and 180 CPU-minutes that the sign-off is allowed, against 1168 s and 113.5 CPU-minutes for the previous tree (ebc2530) on the same machine.
+natrail_core passes DRC in Magic and KLayout and matches its schematic in netgen, with an area of 70,111 um2, and its own lower-trip row reads 0.76 to 1.37 with 3 of 40 samples outside at tt (same .ci/run, SIGNOFF OPEN). Three planted faults in signoff/natrail.toml (a quarter-size Miller capacitor, a power PMOS of 1048 fingers for 2048, and a shift register that resets to zero) and one in signoff/natrail_core.toml (the replica on the output plate) are each caught. .ci/run took 1247 s on 8 cores and 122.7 CPU-minutes, within the 30 minutes and 180 CPU-minutes that the sign-off is allowed, against 1088 s and 101.7 CPU-minutes for the previous tree (aeeb476) on the same machine. The ripple row with no capacitance outside adds six whole-circuit runs, and doc/datasheet.rst gives each bench's time in both runs.
 
 signoff/pending lists every row not met, each with its measured figure.
 
