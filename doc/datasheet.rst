@@ -1148,7 +1148,7 @@ The whole circuit regulates at every crossing, and the disabled rail keeps 81 mV
 Run time
 --------
 
-.ci/run in a fresh clone of commit ca89c32 with an empty HOME took 1247 s on this 8-core machine and 122.7 CPU-minutes in all (119.6 user and 3.2 system), as its closing lines print, against 30 minutes and 180 CPU-minutes. The simulations of signoff/natrail.toml took 907 s and its faults 202 s, and signoff/natrail_core.toml about 230 s with its extraction, DRC and LVS. The same .ci/run of the previous tree (aeeb476, whose circuit is that of 296f243) on this machine, run after this tree's with only short scripts running beside it, took 1088 s and 101.7 CPU-minutes (99.0 user and 2.7 system), with 760 s for the simulations and 184 s for the faults. The ripple row with no capacitance outside adds six whole-circuit runs, about 7 CPU-minutes. The rest is a slower run of most benches, from none (shutdown) to 23% (trim) in the whole-circuit benches and about 13% in the loop and trip benches, which the change does not touch, so part of it is the machine's own spread between the two runs.
+.ci/run in a fresh clone of commit ca89c32 with an empty HOME took 1247 s on this 8-core machine and 122.7 CPU-minutes in all (119.6 user and 3.2 system), as its closing lines print, against 30 minutes and 180 CPU-minutes. The simulations of signoff/natrail.toml took 907 s and its faults 202 s, and the checks of signoff/natrail_core.toml printed 32 s (extraction), 36 s (DRC), 33 s (LVS), 54 s (its row) and 38 s (its fault). The same .ci/run of the previous tree (aeeb476, whose circuit is that of 296f243) on this machine, run after this tree's with only short scripts running beside it, took 1088 s and 101.7 CPU-minutes (99.0 user and 2.7 system), with 760 s for the simulations and 184 s for the faults. The ripple row with no capacitance outside adds six whole-circuit runs, about 7 CPU-minutes. The rest is a slower run of most benches, from none (shutdown) to 23% (trim) in the whole-circuit benches and about 13% in the loop and trip benches, which the change does not touch, so part of it is the machine's own spread between the two runs.
 
 The table gives each bench's analysis time a run, with ngspice on one thread a run and the extracted core, from the logs of both runs. Every whole-circuit bench keeps every node at the solver's own points for the ratings, and solves with KLU. The flow bench runs OpenROAD and the logic bench Icarus besides, which the table leaves out.
 

@@ -229,7 +229,7 @@ The damping switch's latch senses sw on the gates of a 5 V inverter. Its weak pu
 
 Damping switch's well forward-biased
 ------------------------------------
-With the PMOS of the damping switch's transmission gate on vin, the closed switch carried damp_1 up with sw while sw rang above vin at rest, and forward-biased that diffusion by 0.26 V at ss_cold (step, start-up and shutdown benches). The PMOS's well is now on damp_1.
+With the PMOS of the damping switch's transmission gate on vin, the closed switch carried damp_1 up with sw while sw rang above vin at rest, and forward-biased that diffusion by 0.26 V at ss_cold (step, start-up and shutdown benches). The PMOS's well was then put on damp_1, which the next note replaces.
 
 Damping switch's current into vout at the switching edges
 ----------------------------------------------------------
